@@ -1,0 +1,37 @@
+# taplog-pixel-cluster build
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIG := signoff/taplog.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sizing rtl test check signoff frame clean
+
+all: sizing rtl
+
+sizing: build/sizing/tt/gmid_nmos.csv
+
+build/sizing/tt/gmid_nmos.csv: taplog/sizing.py taplog/corners.py
+	$(PYTHON) -m taplog.sizing --out build/sizing
+
+rtl: build/rtl/readout_ctrl.vvp
+
+build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv rtl/readout_ctrl_cosim.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s readout_ctrl_cosim -o $@ rtl/readout_ctrl_cosim.sv rtl/readout_ctrl.sv
+
+check:
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: check signoff
+
+frame: all
+	signoff sim $(CONFIG) frame --corner tt
+
+clean:
+	rm -rf build

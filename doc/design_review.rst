@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and who
+were given only the requirements and the plan. Each finding below was worked as
+a concrete failing case. The second table holds the cases of a later review of
+the same plan. The last column names the bench, test or run that covers the
+case now, or says that it is still open, and the pending list in
+``signoff/pending`` carries every open item with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Test frame at slow, 0 C and 70 C with every pixel forced to 0.40 V: all
+       four cross at code 81 and fixed priority latches them at 85 to 94, so a
+       pixel with a small offset reads 8 to 11 LSB from its mismatch-free
+       code.
+     - blocks the test-mode row
+     - The ramp counter holds while any request is pending in a test frame, so
+       every pixel latches its own crossing code.
+     - Logic bench case with crossings at 81, 81, 81, 80; the ``testmode``
+       bench.
+   * - R2
+     - A locked pixel shorts PD to VSS while its test switch still ties PD to
+       TBUS, pulling the forced level of the other pixels down.
+     - blocks the test-mode row
+     - The test switch opens when its pixel locks (``ts`` is TESTEN and not
+       locked in ``cells/pixel.sp``).
+     - The ``testmode`` bench prints TBUS at each latch.
+   * - R3
+     - Fast, 1.32 V, 70 C, 100 pA: a plain test switch leaks 0.1 to 10 nA and
+       drags PD below the ramp's start.
+     - risks the model row at fast
+     - Both diode-node switches are T-switches whose middle node is held at
+       VLIFT while off. TBUS is held at VSS outside test frames.
+     - Still open: the PD leakage bench is not built (pending).
+   * - R4
+     - A comparator gate bias made on VDD scales the pixel current by
+       exp((VDDPIX - VDD) / n Vt) when the supplies differ.
+     - blocks frame and delay rows at a supply crossing
+     - The bias block sinks IBPIX from a PMOS diode on VDDPIX inside the
+       cluster.
+     - Still open: the crossing runs at unequal supplies have not been run
+       (pending).
+   * - R5
+     - Slow, 0 C, 10 uA crosses at code 119. With the ramp top 2.5% low and a
+       latency of 4, it is lost when CMPEN falls.
+     - risks frame rows at slow
+     - One flip-flop per request, latency at most 3, the crossing code is
+       stored; ramp top within 1% low.
+     - Logic bench case with requests in cycles 508 to 511; the frame bench at
+       slow. The run with IREF scaled by 0.99 is still open (pending).
+   * - R6
+     - 1% of IREF error moves every pixel 0.92 LSB. A small bias core and
+       copy mirrors give about 2% sigma, so half of all 40-run sets fail the
+       test-mode row.
+     - risks the test-mode row
+     - Core pair of at least 30 um2 and strong-inversion mirrors of at least
+       20 um2 in the bias and ramp blocks.
+     - The ``testmode`` bench's 40 samples carry bias and ramp mismatch. A
+       ramp-sigma row at code 81 is still open (pending).
+   * - R7
+     - 740 transistors with a full transmission-gate tree and full frames in
+       every bench need about 400 CPU-minutes.
+     - breaks the CI budget
+     - Switch tree with transmission gates only where needed, model and test
+       frames from settled diodes, short test frames, faults on short benches.
+     - CPU time of each bench, recorded in the README.
+   * - R8
+     - CMPEN's kick and the ramp's drag through the pair move the 100 pA code
+       by 4 LSB at typical and 13 at fast.
+     - risks the model row at 100 pA
+     - Pair n-well on VDDPIX, output from the ramp-side drain, a few nA of
+       trickle in the tail before CMPEN.
+     - Still open: the kick-and-drag bench is not built (pending).
+   * - R9
+     - Two pixels in one row eight codes apart: a stale synchronised request
+       is served again after the row is acknowledged, so one pixel is latched
+       twice.
+     - blocks frame reads with two pixels in a row
+     - After every ACK edge the controller ignores the synchronised request
+       lines for one cycle.
+     - Logic bench case with two pixels in one row at codes 40 and 48.
+   * - R10
+     - CMPEN rising makes 128 comparators inject up to 1.7 pC into RAMP, and a
+       weak output stage lets RAMP jump to 0.2 V, firing every dim pixel.
+     - blocks frame reads at fast
+     - The ramp buffer sources and sinks at least 5 uA and is stable with the
+       comparators disabled, enabled and fired. Benches load RAMP with real
+       comparator inputs that switch with CMPEN.
+     - The ``dac`` bench prints the RAMP excursion at CMPEN; every pixel bench
+       loads RAMP with 124 more comparators (``tb/array_load.sp``).
+   * - R11
+     - An NMOS-only tree can't pass the top taps at slow, and a short top
+       current mirror moves the ramp top 0.8 LSB for 10% of supply.
+     - risks ramp settling and accuracy at slow
+     - Transmission gates where one device can't pass the tap, a long-channel
+       or cascoded top source, the reference amplifier's stability shown.
+     - The ``dac`` bench's staircase at every corner; the ``bias`` bench's
+       amplifier phase margin. The supply-step run is still open (pending).
+   * - R12
+     - A change of row costs about 10 cycles, so a 128-wide array reads only
+       13 to 40 pixels per ramp.
+     - product limit
+     - The datasheet states the readout rate; the IP is the 2x2 cluster.
+     - Logic bench throughput case.
+   * - R13
+     - A minimum inverter at fast, 70 C leaks 0.3 to 1 nA, against 200 pA for
+       a whole locked pixel.
+     - stretch row
+     - Stacked logic in the lock path; the row stays printed with its best
+       figure if three attempts miss.
+     - The ``locked`` bench at fast.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Four pixels at equal photocurrent wait behind each other, so they read
+       late by their wait (10 nA at 27 C reads 66, 69, 73, 76), and at 10 uA
+       and 0 C two of the four are lost after code 127.
+     - wrong codes on a uniform scene
+     - The controller stores, for every pixel served from a row, the code at
+       which that row's request rose, so equal crossings read equal codes.
+       Pixels still waiting when CMPEN falls are lost.
+     - Logic bench cases at four equal crossings at codes 66 and 119. The loss
+       at code 119 is still open (pending).
+   * - 2
+     - The test-mode bench starting a few codes below the forced level clips an
+       early trip to the start code, so it can pass with any early shift.
+     - test-mode row can pass falsely
+     - The bench first runs the mismatch-free frame, starts the measured frame
+       eight codes below its lowest code, and fails if any pixel reads at the
+       start code.
+     - ``taplog/testmode.py`` and its tests.
+   * - 3
+     - A test frame's PXRST shorts the settled diodes that the model bench sets
+       with ``.ic``, and TESTEN was tied to the short-frame input.
+     - model bench can't read its currents
+     - The controller has separate inputs for the short frame and for TESTEN.
+       The model bench must charge each PD after PXRST.
+     - Controller ports; the model bench is not built yet (pending).

@@ -1,0 +1,67 @@
+# Frame figures from the readout waveforms
+import argparse
+import os
+import sys
+
+from taplog.codes import WaveformError, codes_by_pixel, extract_reads, load_waveforms, tally
+from taplog.slope import log_slope, min_code_step, parse_current
+
+
+def parse_pixels(items):
+    """Pixel currents written as COLUMN,ROW=CURRENT."""
+    pixels = {}
+    for item in items:
+        try:
+            place, current = item.split("=")
+            column, row = (int(x) for x in place.split(","))
+            pixels[(column, row)] = parse_current(current)
+        except ValueError as error:
+            raise ValueError(f"can't read pixel {item!r}: expected COLUMN,ROW=CURRENT") from error
+    return pixels
+
+
+def frame_figures(reads, pixels):
+    """Wrong reads, code order and log slope of one frame."""
+    counts, strays = tally(reads, pixels)
+    figures = {"wrong_reads": sum(1 for n in counts.values() if n != 1) + strays}
+    codes = codes_by_pixel(reads)
+    read_once = [p for p in pixels if counts[p] == 1]
+    if len(read_once) == len(pixels):
+        currents = [pixels[p] for p in pixels]
+        values = [codes[p] for p in pixels]
+        figures["min_code_step"] = min_code_step(currents, values)
+        figures["slope_lsb_per_decade"] = log_slope(currents, values)
+    return figures, counts, codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one frame from its waveform file.")
+    parser.add_argument("--data", default="frame.dat")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("pixels", nargs="+", help="COLUMN,ROW=CURRENT")
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.data if os.path.isabs(args.data) else os.path.join(folder, args.data)
+    try:
+        pixels = parse_pixels(args.pixels)
+        reads = extract_reads(load_waveforms(path), args.vdd)
+    except (WaveformError, ValueError) as error:
+        print(f"frame: {error}", file=sys.stderr)
+        return 1
+
+    figures, counts, codes = frame_figures(reads, pixels)
+    for read in reads:
+        print(f"frame: read pixel ({read.column},{read.row}) code {read.code} at {read.time * 1e6:.2f} us")
+    for pixel, current in sorted(pixels.items(), key=lambda item: item[1]):
+        code = codes.get(pixel, "none")
+        print(f"frame: pixel {pixel} at {current:.3g} A read {counts[pixel]} times, code {code}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if "min_code_step" not in figures:
+        print("frame: a pixel was not read exactly once, so code order and slope are not measured")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+# Test-mode code error against the mismatch-free circuit
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from taplog.codes import WaveformError, codes_by_pixel, extract_reads, load_waveforms
+from taplog.corners import PDK_ROOT, ngspice_env
+
+PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
+FORCED_V = 0.40
+LSB_V = 0.55 / 127
+FIRST_START = 74
+MARGIN = 8
+SPAN = 6
+STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class ForcedFrameError(RuntimeError):
+    """A test frame that can't give a code error."""
+
+
+def nominal_header(text):
+    """The same corner with the mismatch sections swapped for the plain ones."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
+
+
+def start_code(nominal_codes, margin=MARGIN):
+    """Start the measured frame this many codes below the lowest mismatch-free crossing."""
+    if not nominal_codes:
+        raise ForcedFrameError("no mismatch-free code to start from")
+    return max(min(nominal_codes.values()) - margin, 0)
+
+
+def frame_codes(reads, start):
+    """Code of each pixel, failing on a missing pixel or one that fired at the start code."""
+    codes = codes_by_pixel(reads)
+    missing = [p for p in PIXELS if p not in codes]
+    if missing:
+        raise ForcedFrameError(f"pixels {missing} were not read")
+    early = [p for p in PIXELS if codes[p] <= start]
+    if early:
+        raise ForcedFrameError(f"pixels {early} fired at the start code {start}, so their crossing is unknown")
+    return {p: codes[p] for p in PIXELS}
+
+
+def code_error(codes, nominal_codes):
+    """Worst distance of any pixel from its mismatch-free code."""
+    if set(codes) != set(nominal_codes):
+        raise ForcedFrameError("the two frames read different pixels")
+    return max(abs(codes[p] - nominal_codes[p]) for p in codes)
+
+
+def frame_cycles(start, top):
+    """Cycles to simulate: two a code up to a few codes past the top, and the reads."""
+    return 2 * (top + SPAN - start) + 24
+
+
+def deck_text(header, netlist, root, start, cycles):
+    """A test frame on the whole circuit with every pixel forced through the tester bus."""
+    bits = "\n".join(f"VSC{b} sc{b}s 0 {{{(start >> b) & 1}*vdd}}\nRSC{b} sc{b}s sc{b} 1k" for b in range(7))
+    stop_us = cycles + 1
+    return f"""* test frame at a forced level
+.include {header}
+.include {netlist}
+.include {STDCELLS}
+.include {root}/cells/taplog.sp
+.include {root}/cells/readout_ctrl.sp
+.include {root}/tb/photodiode.sp
+.include {root}/tb/array_load.sp
+.model readout_ctrl_logic d_cosim (simulation="ivlng" sim_args=["./controller.vvp"] delay=200p)
+
+* supplies
+VDD vdds 0 {{vdd}}
+RDD vdds vdd 1
+VPIX vddpixs 0 {{vddpix}}
+RPIX vddpixs vddpix 1
+VLOAD vddload 0 {{vddpix}}
+
+* clock, reset and test-frame controls
+VCLK clk 0 pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u)
+VRST rst 0 pwl(0 0 0.2u 0 0.202u {{vdd}})
+RRST rst rst_n 1k
+VTF tfs 0 {{vdd}}
+RTF tfs test_frame 1k
+VTE tes 0 {{vdd}}
+RTE tes test_enable 1k
+{bits}
+
+* tester bus at {FORCED_V} V through the tester's source impedance
+VTB tbs 0 {FORCED_V}
+RTB tbs tbus 100
+
+* dark photodiodes
+XD00 pd_0_0 0 photodiode iph=100p
+XD10 pd_1_0 0 photodiode iph=100p
+XD01 pd_0_1 0 photodiode iph=100p
+XD11 pd_1_1 0 photodiode iph=100p
+
+XTOP pd_0_0 pd_1_0 pd_0_1 pd_1_1 tbus ramp clk rst_n test_frame test_enable sc0 sc1 sc2 sc3 sc4 sc5 sc6
++ rr0 rr1 rc0 rc1 cmpen lstb lrow lcol lc0 lc1 lc2 lc3 lc4 lc5 lc6 vdd vddpix 0 taplog
+XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) v(xtop.xcl.xp00.lq) v(xtop.xcl.xp10.lq) v(xtop.xcl.xp01.lq) v(xtop.xcl.xp11.lq)
+* stop once all four pixels have locked after the frame reset, every one of them latched before
+stop when time > 3u when v(xtop.xcl.xp00.lq) > 0.5 when v(xtop.xcl.xp10.lq) > 0.5 when v(xtop.xcl.xp01.lq) > 0.5 when v(xtop.xcl.xp11.lq) > 0.5
+tran 10n {stop_us}u 0 20n
+wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus)
+.endc
+.end
+"""
+
+
+def run_frame(folder, name, header, netlist, root, start, top):
+    """Simulate one test frame and return its reads and the tester bus at each."""
+    run = pathlib.Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(header)
+    compiled = root / "build" / "rtl" / "readout_ctrl.vvp"
+    if not compiled.exists():
+        raise ForcedFrameError(f"{compiled} is missing; build it with make rtl")
+    link = run / "controller.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    # ngspice lowercases sim_args, so the compiled controller is linked under a lowercase name
+    link.symlink_to(compiled)
+    deck = run / "frame.sp"
+    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top)))
+    print(f"testmode: {name} frame from code {start}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
+                            env=ngspice_env())
+    (run / "frame.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+        raise ForcedFrameError(f"ngspice failed on the {name} frame, see {run / 'frame.log'}")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    waves = load_waveforms(run / "frame.dat")
+    reads = extract_reads(waves, vdd)
+    return reads, waves
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Test-frame code error against the mismatch-free circuit.")
+    parser.add_argument("--first-start", type=int, default=FIRST_START)
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header_path or not netlist:
+        print("testmode: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    root = pathlib.Path.cwd().resolve()
+    header = pathlib.Path(header_path).read_text()
+    if "_mismatch" not in header:
+        print("testmode: the header carries no mismatch sections, so this is no sample", file=sys.stderr)
+        return 2
+
+    try:
+        forced_code = round((FORCED_V - 0.05) / LSB_V)
+        reads, _ = run_frame(folder, "nominal", nominal_header(header), netlist, root, args.first_start, forced_code)
+        nominal = frame_codes(reads, args.first_start)
+        start = start_code(nominal)
+        reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()))
+        codes = frame_codes(reads, start)
+        error = code_error(codes, nominal)
+    except (ForcedFrameError, WaveformError) as failure:
+        print(f"testmode: {failure}", file=sys.stderr)
+        return 1
+
+    for read in reads:
+        tbus = float(waves["tbus"][abs(waves["time"] - read.time).argmin()]) if "tbus" in waves else float("nan")
+        print(f"testmode: pixel ({read.column},{read.row}) code {read.code}, "
+              f"mismatch-free {nominal[(read.column, read.row)]}, TBUS {tbus * 1000:.1f} mV")
+    print(f"start_code = {start}")
+    print(f"code_error_lsb = {error}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

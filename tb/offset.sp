@@ -1,0 +1,71 @@
+* comparator offset on the test bus
+.include cells/cluster.sp
+.include tb/photodiode.sp
+.include tb/array_load.sp
+
+* supplies and bias
+VPIX vddpix 0 {vddpix}
+VLOAD vddload 0 {vddpix}
+IBP ibpix 0 100n
+VLF vlift 0 0.1
+
+* tester bus at 0.40 V through the tester's source impedance
+VTB tbs 0 0.40
+RTB tbs tbus 1k
+
+* slow ramp, 0.5 mV a microsecond, through the buffer's output impedance
+VRMP rmps 0 pwl(0 0.385 10u 0.385 70u 0.415)
+RRMP rmps ramp 2k
+
+* frame reset, then test switches, then compare
+VPX pxrst 0 pwl(0 {vddpix} 2u {vddpix} 2.01u 0)
+VTE testen 0 {vddpix}
+VCE cmpen 0 pwl(0 0 5u 0 5.01u {vddpix})
+RA0 ackr0 0 1k
+RA1 ackr1 0 1k
+RA2 ackc0 0 1k
+RA3 ackc1 0 1k
+
+* dark photodiodes
+XD00 pd_0_0 0 photodiode iph=100p
+XD10 pd_1_0 0 photodiode iph=100p
+XD01 pd_0_1 0 photodiode iph=100p
+XD11 pd_1_1 0 photodiode iph=100p
+
+XCL pd_0_0 pd_1_0 pd_0_1 pd_1_1 ramp ibpix tbus vlift testen pxrst cmpen
++ rr0 rr1 rc0 rc1 ackr0 ackr1 ackc0 ackc1 vddpix 0 cluster
+XPU rr0 rr1 rc0 rc1 q0 q1 q2 q3 vddpix 0 aer_pullup
+XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
+
+.control
+set num_threads=1
+save v(ramp) v(pd_0_0) v(pd_1_0) v(pd_0_1) v(pd_1_1) v(xcl.xp00.fq) v(xcl.xp10.fq) v(xcl.xp01.fq) v(xcl.xp11.fq)
+tran 20n 72u 0 20n
+* trip points, ramp against the pixel's own node 2 us before, ahead of the fire's kick
+* pixel (0,0) gives the sampled figure, the other three are printed beside it
+meas tran t00 when v(xcl.xp00.fq)=0.5 rise=1
+meas tran r00 find v(ramp) when v(xcl.xp00.fq)=0.5 rise=1
+let tb00 = t00 - 2e-6
+meas tran p00 find v(pd_0_0) at=$&tb00
+meas tran t10 when v(xcl.xp10.fq)=0.5 rise=1
+meas tran r10 find v(ramp) when v(xcl.xp10.fq)=0.5 rise=1
+let tb10 = t10 - 2e-6
+meas tran p10 find v(pd_1_0) at=$&tb10
+meas tran t01 when v(xcl.xp01.fq)=0.5 rise=1
+meas tran r01 find v(ramp) when v(xcl.xp01.fq)=0.5 rise=1
+let tb01 = t01 - 2e-6
+meas tran p01 find v(pd_0_1) at=$&tb01
+meas tran t11 when v(xcl.xp11.fq)=0.5 rise=1
+meas tran r11 find v(ramp) when v(xcl.xp11.fq)=0.5 rise=1
+let tb11 = t11 - 2e-6
+meas tran p11 find v(pd_1_1) at=$&tb11
+let o00 = (r00 - p00) * 1000
+let o10 = (r10 - p10) * 1000
+let o01 = (r01 - p01) * 1000
+let o11 = (r11 - p11) * 1000
+echo "offset_mv = $&o00"
+echo "offset_other_mv = $&o10"
+echo "offset_other_mv = $&o01"
+echo "offset_other_mv = $&o11"
+.endc
+.end

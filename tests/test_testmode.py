@@ -1,0 +1,61 @@
+# Test-mode measurement tests
+import pytest
+
+from taplog.codes import Read
+from taplog.testmode import ForcedFrameError, code_error, frame_codes, frame_cycles, nominal_header, start_code
+
+HEADER = """* slow sample 3
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=3
+"""
+
+
+def reads(codes):
+    return [Read(time=i * 1e-6, column=c, row=r, code=k) for i, ((c, r), k) in enumerate(codes.items())]
+
+
+def test_nominal_header_drops_mismatch_only():
+    print("mismatch sections become plain ones, everything else stays")
+    text = nominal_header(HEADER)
+    assert "mos_ss\n" in text and "res_wcs\n" in text and "_mismatch" not in text
+    assert "dio_ss" in text and ".option seed=3" in text
+
+
+def test_start_code_below_lowest():
+    print("the measured frame starts eight codes below the lowest mismatch-free code")
+    assert start_code({(0, 0): 81, (1, 0): 79, (0, 1): 83, (1, 1): 80}) == 71
+    assert start_code({(0, 0): 79, (1, 0): 81}) == 71
+    assert start_code({(0, 0): 3}) == 0
+    with pytest.raises(ForcedFrameError):
+        start_code({})
+
+
+def test_error_is_worst_distance_both_orders():
+    print("the worst distance is found whichever pixel holds it, early or late")
+    nominal = {(0, 0): 81, (1, 0): 81, (0, 1): 81, (1, 1): 81}
+    assert code_error({(0, 0): 84, (1, 0): 80, (0, 1): 81, (1, 1): 81}, nominal) == 3
+    assert code_error({(0, 0): 80, (1, 0): 84, (0, 1): 81, (1, 1): 81}, nominal) == 3
+    assert code_error({(0, 0): 81, (1, 0): 81, (0, 1): 73, (1, 1): 82}, nominal) == 8
+
+
+def test_error_needs_same_pixels():
+    with pytest.raises(ForcedFrameError):
+        code_error({(0, 0): 81}, {(1, 0): 81})
+
+
+def test_frame_codes_fail_on_missing_or_early():
+    print("a missing pixel or one that fired at the start code fails the frame")
+    good = {(0, 0): 80, (1, 0): 81, (0, 1): 81, (1, 1): 82}
+    assert frame_codes(reads(good), 72) == good
+    with pytest.raises(ForcedFrameError):
+        frame_codes(reads({(0, 0): 80, (1, 0): 81, (0, 1): 81}), 72)
+    with pytest.raises(ForcedFrameError):
+        frame_codes(reads({(0, 0): 72, (1, 0): 81, (0, 1): 81, (1, 1): 82}), 72)
+
+
+def test_frame_cycles_cover_the_span():
+    print("a frame runs two cycles a code to a few codes past the top, plus the reads")
+    assert frame_cycles(68, 81) == 2 * (81 + 6 - 68) + 24
+    assert frame_cycles(73, 81) < frame_cycles(68, 81)
