@@ -28,8 +28,8 @@ XMB tail outb bst VDDPIX sg13_lv_pmos w=0.3u l=0.13u m={mult}
 * input pair, n-well on VDDPIX
 * 12.5 nA/um at L 1u is gm/ID 30 to 33 (tt, slow tables), Vsg 0.35 V at slow leaves the tail 0.1 V at 0.60 V in
 * WL 8 um2 gives 1.1 mV sigma for the pair
-XM1 n1 RAMP tail VDDPIX sg13_lv_pmos w=3u l=1u m={mult}
-XM2 n2 PD tail VDDPIX sg13_lv_pmos w=3u l=1u m={mult}
+XM1 n1 RAMP tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
+XM2 n2 PD tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
 
 * mirror load, output on the ramp side
 * 50 nA/um at L 4u is gm/ID 26, below the pair's, so its 3.9 mV um sigma enters at 0.9 of itself
@@ -41,11 +41,6 @@ XM4 n1 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
 XM5 o2 n1 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
 * 100 nA, half the diode's density at the same L
 XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.4u l=2u m={mult}
-* output keeper, a second 40 nA copy switched in by the output inverter
-* Positive feedback here makes the output snap once it passes the inverter's threshold,
-* where a slow crossing otherwise parks it at mid-supply and every gate after it with it.
-XMKC kp vbl VDDPIX VDDPIX sg13_lv_pmos w=0.4u l=2u m={mult}
-XMK o2 outb kp VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 * holds the output low while disabled
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 

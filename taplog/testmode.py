@@ -65,6 +65,8 @@ def deck_text(header, netlist, root, start, cycles):
     return f"""* test frame at a forced level
 .include {header}
 .include {netlist}
+* codes are whole numbers, so the frames run at reltol 1e-3, which halves their CPU
+.option reltol=1e-3
 .include {STDCELLS}
 .include {root}/cells/taplog.sp
 .include {root}/cells/readout_ctrl.sp

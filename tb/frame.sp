@@ -5,6 +5,9 @@
 .include tb/array_load.sp
 .include tb/cosim_model.sp
 
+* codes are whole numbers, so the frame runs at reltol 1e-3, which halves its CPU
+.option reltol=1e-3
+
 * supplies
 VDD vdds 0 {vdd}
 RDD vdds vdd 1

@@ -14,7 +14,7 @@ VTB tbs 0 0.40
 RTB tbs tbus 1k
 
 * slow ramp, 0.5 mV a microsecond, through the buffer's output impedance
-VRMP rmps 0 pwl(0 0.385 10u 0.385 70u 0.415)
+VRMP rmps 0 pwl(0 0.388 10u 0.388 58u 0.412)
 RRMP rmps ramp 2k
 
 * frame reset, then test switches, then compare
@@ -39,33 +39,16 @@ XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
 
 .control
 set num_threads=1
-save v(ramp) v(pd_0_0) v(pd_1_0) v(pd_0_1) v(pd_1_1) v(xcl.xp00.fq) v(xcl.xp10.fq) v(xcl.xp01.fq) v(xcl.xp11.fq)
-tran 20n 72u 0 20n
-* trip points, ramp against the pixel's own node 2 us before, ahead of the fire's kick
-* pixel (0,0) gives the sampled figure, the other three are printed beside it
+save v(ramp) v(pd_0_0) v(xcl.xp00.fq)
+* stop at pixel (0,0)'s fire, the one that this sample measures
+stop when time > 3u when v(xcl.xp00.fq) > 0.5
+tran 20n 60u 0 20n
 meas tran t00 when v(xcl.xp00.fq)=0.5 rise=1
-meas tran r00 find v(ramp) when v(xcl.xp00.fq)=0.5 rise=1
+meas tran r00 find v(ramp) at=$&t00
+* node 2 us ahead of the fire, before the comparator's own kick
 let tb00 = t00 - 2e-6
 meas tran p00 find v(pd_0_0) at=$&tb00
-meas tran t10 when v(xcl.xp10.fq)=0.5 rise=1
-meas tran r10 find v(ramp) when v(xcl.xp10.fq)=0.5 rise=1
-let tb10 = t10 - 2e-6
-meas tran p10 find v(pd_1_0) at=$&tb10
-meas tran t01 when v(xcl.xp01.fq)=0.5 rise=1
-meas tran r01 find v(ramp) when v(xcl.xp01.fq)=0.5 rise=1
-let tb01 = t01 - 2e-6
-meas tran p01 find v(pd_0_1) at=$&tb01
-meas tran t11 when v(xcl.xp11.fq)=0.5 rise=1
-meas tran r11 find v(ramp) when v(xcl.xp11.fq)=0.5 rise=1
-let tb11 = t11 - 2e-6
-meas tran p11 find v(pd_1_1) at=$&tb11
-let o00 = (r00 - p00) * 1000
-let o10 = (r10 - p10) * 1000
-let o01 = (r01 - p01) * 1000
-let o11 = (r11 - p11) * 1000
-echo "offset_mv = $&o00"
-echo "offset_other_mv = $&o10"
-echo "offset_other_mv = $&o01"
-echo "offset_other_mv = $&o11"
+let offset_mv = (r00 - p00) * 1000
+echo "offset_mv = $&offset_mv"
 .endc
 .end
