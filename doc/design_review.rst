@@ -43,7 +43,8 @@ First review
      - risks the model row at fast
      - Both diode-node switches are T-switches whose middle node is held at
        VLIFT while off. TBUS is held at VSS outside test frames.
-     - Still open: the PD leakage bench is not built (pending).
+     - The ``leak`` bench at every corner (row ``pd_leakage``, the plan's
+       0.72 LSB at 100 pA).
    * - R4
      - A comparator gate bias made on VDD scales the pixel current by
        exp((VDDPIX - VDD) / n Vt) when the supplies differ.
@@ -82,7 +83,9 @@ First review
      - risks the model row at 100 pA
      - Pair n-well on VDDPIX, output from the ramp-side drain, a few nA of
        trickle in the tail before CMPEN.
-     - Still open: the kick-and-drag bench is not built (pending).
+     - The ``kick`` bench at every corner (row ``pd_kick_drag``). At fast the
+       100 pA pixel still reads 2 codes past a pixel forced to its ideal node,
+       so the row is pending (``doc/notes/cmpen-kick.rst``).
    * - R9
      - Two pixels in one row eight codes apart: a stale synchronised request
        is served again after the row is acknowledged, so one pixel is latched
@@ -98,16 +101,19 @@ First review
      - The ramp buffer sources and sinks at least 5 uA and is stable with the
        comparators disabled, enabled and fired. Benches load RAMP with real
        comparator inputs that switch with CMPEN.
-     - The ``dac`` bench prints the RAMP excursion at CMPEN; every pixel bench
-       loads RAMP with 124 more comparators (``tb/array_load.sp``).
+     - The ``dac`` bench's RAMP excursion at CMPEN (row ``ramp_cmpen_kick``);
+       every pixel bench loads RAMP with 124 more comparators
+       (``tb/array_load.sp``).
    * - R11
      - An NMOS-only tree can't pass the top taps at slow, and a short top
        current mirror moves the ramp top 0.8 LSB for 10% of supply.
      - risks ramp settling and accuracy at slow
      - Transmission gates where one device can't pass the tap, a long-channel
        or cascoded top source, the reference amplifier's stability shown.
-     - The ``dac`` bench's staircase at every corner; the ``bias`` bench's
-       amplifier phase margin. The supply-step run is still open (pending).
+     - The ``dac`` bench's staircase and supply step at every corner (rows
+       ``ramp_settling`` and ``ramp_supply_step``); the ``bias`` bench's
+       amplifier phase margin and IREF supply step (rows ``bias_amp_stability``
+       and ``bias_supply``).
    * - R12
      - A change of row costs about 10 cycles, so a 128-wide array reads only
        13 to 40 pixels per ramp.

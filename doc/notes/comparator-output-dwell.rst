@@ -14,3 +14,18 @@ snap in a pixel other than the one measured. The keeper was taken out again.
 
 The offset bench now stops at the fire of the pixel that it measures, so later
 fires of the other three pixels can't void the sample.
+
+The stops did not end there. Test-mode frames at slow, 0 C stopped the same way
+in four of the first eight samples, each at a pixel's fire. The same frame ran
+through with the boosting transistor taken out, and failed again with the boost
+switch moved to the supply side of its current source or with trapezoidal
+integration. The boost was a second tail copy switched in by the output
+inverter, and its floating node dumped into the tail at the switch.
+
+A small NMOS boost on the first-stage node, with the second-stage output as its
+gate, ran that frame through and kept the 40 slow offset samples clean
+(2.9 mV sigma), but every comparator then fired as CMPEN rose: the second-stage
+output rises before the first-stage node does, and the boost latches that
+state. It was taken out again, and the switched tail copy stays. The test-mode
+samples that stop on the boost's switch are listed in the pending list until a
+boost is found that neither stalls the simulator nor fires at enable.
