@@ -6,7 +6,7 @@ scene sensor, in IHP SG13G2 with sg13_lv devices, for 1.08 V to 1.32 V and
 log of its photocurrent over five decades (100 pA to 10 uA). A global 7-bit ramp
 from 0.05 V to 0.60 V (4.33 mV a code) crosses that voltage, the pixel's
 comparator fires, and the pixel asks for readout on its row and column request
-lines (AER). The readout controller latches the ramp code and the address and
+lines (AER). The readout controller latches the code and the address and
 acknowledges. The acknowledged pixel shorts its diode and switches its
 comparator off until the next frame.
 
@@ -26,8 +26,9 @@ comparator off until the next frame.
 
 A frame is 512 cycles of the 1 MHz clock. PXRST shorts every diode in cycle 0,
 the diodes settle open-circuit until cycle 384, and the ramp then steps through
-its 128 codes with the comparators enabled. A test frame forces every diode node
-to the tester bus, skips the settle phase and holds the ramp while a request is
+its 128 codes with the comparators enabled. A pixel that crosses during code c
+is read with code c. A test frame forces every diode node to the tester bus,
+starts at a code set by the tester and holds the ramp while a request is
 pending, so each pixel latches the code at which it crossed.
 
 ## Results
@@ -36,11 +37,13 @@ RESULTS_TABLE
 
 ## Set-up
 
-You need the installed tools of this machine: ngspice 45 with the IHP kit's
-OSDI models, Icarus Verilog with its ngspice `d_cosim` support, Python 3 with
-numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`. Only a
-last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the pending list in `signoff/pending`.
+The project needs the tools installed on this machine: ngspice 45 with the IHP
+SG13G2 kit's OSDI models under `$PDK_ROOT`, Icarus Verilog 13 (the one built
+with libvvp, for ngspice's `d_cosim`), Yosys and the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the
+sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands on the pending list in `signoff/pending`, with its figure and reason.
 
 Run one frame at typical and print the four codes:
 
@@ -48,20 +51,72 @@ Run one frame at typical and print the four codes:
 make frame
 ```
 
-Pass the tests (unit tests, then the whole sign-off):
+Pass the tests (unit tests of the measurement code, then `signoff run` on each
+configuration in `signoff/`):
 
 ```
 make test
 ```
 
-## Layout of the repository
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| comparator | cells/comparator.sp | PMOS-input two-stage OTA with a boosting transistor, n-well on VDDPIX, output from the ramp-side drain, tail trickle before CMPEN |
+| pixel | cells/pixel.sp | comparator, fire and lock latches, request logic, AER pull-downs, diode-short and test T-switches held at VLIFT while off |
+| cluster | cells/cluster.sp | four pixels and the PMOS diode on VDDPIX that sets every comparator's current from IBPIX |
+| bias | cells/bias.sp | PMOS beta multiplier with start-up, pnpMPA emitter-base current forced across rppd, IREF and IBPIX |
+| ramp_dac | cells/ramp_dac.sp | 128-tap rppd string, NMOS switch tree, folded-cascode Miller buffer, VLIFT from tap 12 (written by cells/ramp_dac.py) |
+| aer_pullup | cells/aer_pullup.sp | request pull-ups and receivers |
+| readout_ctrl | rtl/readout_ctrl.sv | frame sequencer, ramp counter, fixed-priority arbiter, code latch and readback |
+| taplog | cells/taplog.sp | top level, included by benches only |
+
+The sizes in the cells come from the project's gm/ID and gate-delay tables,
+which `make sizing` builds from ngspice sweeps at the three corners into
+`build/sizing/` (python3 -m taplog.sizing).
+
+## Ports of the cluster
+
+| port | direction | meaning |
+|---|---|---|
+| PD_x_y | analog | diode node of pixel (x, y) |
+| RAMP | analog in | global ramp |
+| IBPIX | current in | bias current sunk by the bias block from the cluster's PMOS diode |
+| TBUS | analog | tester bus, tied to every PD while TESTEN is high |
+| VLIFT | analog in | about 0.1 V, holds the middle node of both T-switches while they are off |
+| TESTEN, PXRST, CMPEN | in | test switch enable, frame reset, comparator enable |
+| REQ_ROW_N[1:0], REQ_COL_N[1:0] | open drain out | requests, active low |
+| ACK_ROW[1:0], ACK_COL[1:0] | in | acknowledges, active high |
+| VDDPIX, VSS | supply | pixel supply and ground |
+
+## Photodiode model
+
+The benches model each photodiode as a junction with a photocurrent source
+(`tb/photodiode.sp`): IS = 2.6e-14 A at 27 C, N = 1, XTI = 3, EG = 1.0 eV,
+CJO = 30 fF. It gives an open-circuit voltage of 0.562 V at 10 uA and 0 C and
+0.090 V at 100 pA and 70 C, inside the specification's 0.57 V and 0.08 V.
+EG is an effective activation energy. By the diode equation, the open-circuit
+voltage at 10 uA and 0 C lies 0.493 V above that at 100 pA and 70 C with
+silicon's 1.11 eV, whatever the saturation current, which is more than the
+0.49 V between the two limits. With 1.0 eV the gap is 0.467 V.
+
+## Limits of the readout
+
+A read takes 4 cycles and a change of row 8 (logic bench), so a 128-wide array
+could read only tens of pixels per ramp. The IP is the 2x2 cluster. Pixels that
+cross together are served in turn and store the code at which their row
+request rose, so equal crossings read equal codes. Four pixels crossing
+together at code 119 lose two reads when CMPEN falls after code 127.
+
+## Repository
 
 | folder | contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; `taplog.sp` is the top level, included by benches only |
+| cells/ | one SPICE subcircuit a block |
 | rtl/ | readout controller and its co-simulation wrapper |
-| tb/ | ngspice benches, the bench photodiode and the array load, the logic bench |
+| tb/ | ngspice benches, the bench photodiode, the array load and the logic bench |
+| flow/ | OpenROAD flow script and settings for the controller |
 | taplog/ | sizing tables, code extraction, slope fit and the test-mode bench |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes |
+| doc/ | design review table and design notes |
