@@ -32,6 +32,7 @@ test: check signoff
 
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
+	grep '^frame:' build/signoff/taplog.sim.frame/spec/frame/tt/post.log
 
 clean:
 	rm -rf build

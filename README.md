@@ -33,7 +33,34 @@ pending, so each pixel latches the code at which it crossed.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/taplog.toml` on a clean
+clone (`.ci/run`), simulated on the schematics, since no block is drawn yet.
+"stopped" means that ngspice stopped on "timestep too small" in that run, so the
+row is not measured there. Every miss stands in `signoff/pending` with its
+reason.
+
+| row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
+|---|---|---|---|---|
+| frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 41 / 67 / 95 / 109 | stopped at 443 us | 14 / 42 / 74 / 90 |
+| frame, smallest code step | at least 1 | 14 | stopped | 16 |
+| log slope | at least 9 LSB/decade | 13.6 | stopped | 15.3 |
+| pixel power, averaged over a frame | at most 250 nW | 79.5 | | |
+| comparator offset sigma, 40 samples | at most 5 mV | | 2.11 (39 samples, 1 stopped) | |
+| test mode, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 (47 of 80 samples, 33 stopped) | |
+| decision delay, 4 mV overdrive | at most 500 ns | 137 | 178 | bench fault (fires at CMPEN) |
+| locked pixel current (stretch) | at most 200 pA | | | 6805 |
+| ramp settling | at most 0.5 LSB | stopped | 0.124 | 0.231 |
+| ramp buffer phase margin | at least 60 deg | stopped | 71.5 | 63.7 |
+| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | stopped | 0.5980 / 0.0500 | 0.5991 / 0.0504 |
+| ramp excursion at CMPEN | at most 40 mV | stopped | 1.08 | 0.73 |
+| bias start-up, 1 us and 1 ms supply ramps | at most 20 us | met | met | 8.26 (worst) |
+| bias amplifier phase margin | at least 60 deg | met | met | 67.9 (worst) |
+| diode-node leakage shift | at most 0.72 LSB | 0.012 | 0.010 | 0.606 |
+| CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 0 | 3 |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.128 / 0 | | |
+
+The model row, the layout and the extracted re-simulation are not built yet.
 
 ## Set-up
 
@@ -99,6 +126,24 @@ EG is an effective activation energy. By the diode equation, the open-circuit
 voltage at 10 uA and 0 C lies 0.493 V above that at 100 pA and 70 C with
 silicon's 1.11 eV, whatever the saturation current, which is more than the
 0.49 V between the two limits. With 1.0 eV the gap is 0.467 V.
+
+## CPU time
+
+The figures were read from `signoff sim` runs while the benches were written,
+on this 8-core machine with other runs beside them, so they are upper bounds.
+The whole CI run took about 60 minutes, 57 of them in the spec check.
+
+| bench | CPU per run |
+|---|---|
+| frame (514 us of the whole circuit) | about 30 min at reltol 1e-4, the CI decks run at 1e-3 |
+| testmode (two test frames of the whole circuit, one sample) | 2 to 5 min, 80 runs |
+| offset (cluster to its fire, one sample) | about 30 s, 40 runs |
+| dac | about 105 s a corner |
+| bias, delay, leak, kick, locked | 15 to 45 s a corner |
+| logic, flow | 8 s and about 4 min |
+
+The ramp DAC costs more than half of every whole-circuit step (its 254 tree
+switches), because each PSP evaluation takes 12 to 19 us here.
 
 ## Limits of the readout
 
