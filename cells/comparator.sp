@@ -37,9 +37,10 @@ XM3 n2 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
 XM4 n1 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
 
 * second stage
-* small gate keeps the first-stage node near 10 fF, so 4 mV of overdrive moves it in tens of ns
+* the mirror's length at half its width sinks about 50 nA at balance, more than XM6 supplies,
+* so the output rests low with equal inputs (about +1.9 mV of systematic offset at slow)
 XM5 o2 n1 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
-* 100 nA, half the diode's density at the same L
+* 20 nA, a fifth of the 2u/2u cluster diode's 100 nA
 XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.4u l=2u m={mult}
 * holds the output low while disabled
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}

@@ -59,8 +59,9 @@ First review
      - risks frame rows at slow
      - One flip-flop per request, latency at most 3, the crossing code is
        stored; ramp top within 1% low.
-     - Logic bench case with requests in cycles 508 to 511; the frame bench at
-       slow. The run with IREF scaled by 0.99 is still open (pending).
+     - Logic bench case with requests in cycles 508 to 511. The frame bench at
+       slow stops in ngspice before its reads (pending), and the run with IREF
+       scaled by 0.99 is still open (pending).
    * - R6
      - 1% of IREF error moves every pixel 0.92 LSB. A small bias core and
        copy mirrors give about 2% sigma, so half of all 40-run sets fail the

@@ -47,9 +47,14 @@ meas tran pd_step find v(pd_0_0) at=29.9u
 meas tran t_step when v(rmps)=0.4 rise=1
 meas tran t_req when v(rr0)=0.54 fall=1
 meas tran t_idle find v(rr0) at=29.9u
-let decision_ns = (t_req - t_step) * 1e9
 let pd_step_mv = pd_step * 1000
 echo "pd_step_mv = $&pd_step_mv"
+* a request already low before the step is no decision, so no figure is printed
+if t_idle lt 0.5
+  echo "delay: the row request fell before the ramp step, the ramp was already above the node"
+  quit 1
+end
+let decision_ns = (t_req - t_step) * 1e9
 echo "decision_ns = $&decision_ns"
 .endc
 .end

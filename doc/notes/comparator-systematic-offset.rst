@@ -7,6 +7,6 @@ the output sat high with the inputs equal and every comparator fired as soon as
 CMPEN rose, 0.3 mV before the ramp crossed.
 
 Fix: the second-stage NMOS has the mirror's length (1/4 um against 2/4 um) and
-its load 40 nA, so at balance it sinks a little more than the load and the
+its load 20 nA (0.4u/2u against the 2u/2u diode), so at balance it sinks a little more than the load and the
 output rests low. The cost is a systematic offset of about +1.9 mV at slow,
 common to every pixel, which the offset bench prints with the mismatch.

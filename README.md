@@ -47,7 +47,7 @@ reason.
 | pixel power, averaged over a frame | at most 250 nW | 79.5 | | |
 | comparator offset sigma, 40 samples | at most 5 mV | | 2.11 (39 samples, 1 stopped) | |
 | test mode, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 (47 of 80 samples, 33 stopped) | |
-| decision delay, 4 mV overdrive | at most 500 ns | 137 | 178 | bench fault (fires at CMPEN) |
+| decision delay, 4 mV overdrive | at most 500 ns | 137 | 178 | no figure: the bench steps about 0.40 V, the node sits at 0.387 V |
 | locked pixel current (stretch) | at most 200 pA | | | 6805 |
 | ramp settling | at most 0.5 LSB | stopped | 0.124 | 0.231 |
 | ramp buffer phase margin | at least 60 deg | stopped | 71.5 | 63.7 |
