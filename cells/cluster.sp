@@ -11,4 +11,25 @@ XP00 PD_0_0 RAMP IBPIX TBUS VLIFT TESTEN PXRST CMPEN REQ_ROW_N0 REQ_COL_N0 ACK_R
 XP10 PD_1_0 RAMP IBPIX TBUS VLIFT TESTEN PXRST CMPEN REQ_ROW_N0 REQ_COL_N1 ACK_ROW0 ACK_COL1 VDDPIX VSS pixel
 XP01 PD_0_1 RAMP IBPIX TBUS VLIFT TESTEN PXRST CMPEN REQ_ROW_N1 REQ_COL_N0 ACK_ROW1 ACK_COL0 VDDPIX VSS pixel
 XP11 PD_1_1 RAMP IBPIX TBUS VLIFT TESTEN PXRST CMPEN REQ_ROW_N1 REQ_COL_N1 ACK_ROW1 ACK_COL1 VDDPIX VSS pixel
+* estimated wire loads, until the cluster is drawn
+* about 20 um of wire a pixel on each shared net, 10 um on each diode node
+CWPD00 PD_0_0 VSS 1f
+CWPD10 PD_1_0 VSS 1f
+CWPD01 PD_0_1 VSS 1f
+CWPD11 PD_1_1 VSS 1f
+CWRAMP RAMP VSS 8f
+CWIB IBPIX VSS 8f
+CWTBUS TBUS VSS 8f
+CWVLIFT VLIFT VSS 8f
+CWTESTEN TESTEN VSS 8f
+CWPXRST PXRST VSS 8f
+CWCMPEN CMPEN VSS 8f
+CWRR0 REQ_ROW_N0 VSS 4f
+CWRR1 REQ_ROW_N1 VSS 4f
+CWRC0 REQ_COL_N0 VSS 4f
+CWRC1 REQ_COL_N1 VSS 4f
+CWAR0 ACK_ROW0 VSS 4f
+CWAR1 ACK_ROW1 VSS 4f
+CWAC0 ACK_COL0 VSS 4f
+CWAC1 ACK_COL1 VSS 4f
 .ends cluster

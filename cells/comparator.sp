@@ -15,8 +15,8 @@ XMGU vbl EN VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 * tail and trickle
 * 200 nA from a 2:1 copy of the 100 nA cluster diode (4u/2u against 2u/2u)
 XMT tail vbl VDDPIX VDDPIX sg13_lv_pmos w=4u l=2u m={mult}
-* 1/40 of the diode, a few nA before CMPEN so the common source does not jump at enable
-XMTK tk VBP VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=6u m={mult}
+* a quarter of the tail before CMPEN, so the common source moves only n Vt ln 4 at enable
+XMTK tk VBP VDDPIX VDDPIX sg13_lv_pmos w=1u l=2u m={mult}
 XMTKS tail trkb tk VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 
 * boosting transistor
@@ -37,11 +37,12 @@ XM3 n2 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
 XM4 n1 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
 
 * second stage
-* the mirror's length at half its width sinks about 50 nA at balance, more than XM6 supplies,
-* so the output rests low with equal inputs (about +1.9 mV of systematic offset at slow)
+* the mirror's length at half its width sinks about 60 nA at balance, a little more than XM6
+* supplies, so the output rests low with equal inputs
 XM5 o2 n1 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
-* 20 nA, a fifth of the 2u/2u cluster diode's 100 nA
-XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.4u l=2u m={mult}
+* 40 nA, two fifths of the 2u/2u cluster diode's 100 nA; at 20 nA the balance ratio of 3
+* gave 4.3 mV of systematic offset at fast, which a 4 mV overdrive could not beat
+XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 * holds the output low while disabled
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 
@@ -50,4 +51,17 @@ XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 XMOP2 OUT outb VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON2 OUT outb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
+* estimated wire loads, until the cluster is drawn
+* Each copy in an array load scales with mult like its devices.
+CWENB enb VSS {1f*mult}
+CWTRKB trkb VSS {1f*mult}
+CWVBL vbl VSS {2f*mult}
+CWTAIL tail VSS {2f*mult}
+CWTK tk VSS {0.5f*mult}
+CWBST bst VSS {1f*mult}
+CWN1 n1 VSS {1f*mult}
+CWN2 n2 VSS {1.5f*mult}
+CWO2 o2 VSS {1f*mult}
+CWOUTB outb VSS {1f*mult}
+CWOUT OUT VSS {1f*mult}
 .ends comparator

@@ -4,7 +4,7 @@ import os
 import sys
 
 from taplog.codes import WaveformError, codes_by_pixel, extract_reads, load_waveforms, tally
-from taplog.slope import log_slope, min_code_step, parse_current
+from taplog.slope import line_distance, log_slope, min_code_step, parse_current
 
 
 def parse_pixels(items):
@@ -34,23 +34,48 @@ def frame_figures(reads, pixels):
     return figures, counts, codes
 
 
+def frame_line(path, pixels, vdd):
+    """Currents and codes of a frame whose every pixel was read once, to fit a line through."""
+    reads = extract_reads(load_waveforms(path), vdd)
+    counts, strays = tally(reads, pixels)
+    unread = [p for p, n in counts.items() if n != 1]
+    if unread or strays:
+        raise ValueError(f"the line's frame read pixels {unread} other than once, with {strays} stray reads")
+    codes = codes_by_pixel(reads)
+    for pixel, current in sorted(pixels.items(), key=lambda item: item[1]):
+        print(f"frame: line frame pixel {pixel} at {current:.3g} A, code {codes[pixel]}")
+    return [pixels[p] for p in pixels], [codes[p] for p in pixels]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one frame from its waveform file.")
     parser.add_argument("--data", default="frame.dat")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--line-data", help="waveforms of the frame whose codes set the line")
+    parser.add_argument("--line", nargs="+", default=[], help="COLUMN,ROW=CURRENT of that frame")
     parser.add_argument("pixels", nargs="+", help="COLUMN,ROW=CURRENT")
     args = parser.parse_args(argv)
+    if bool(args.line_data) != bool(args.line):
+        parser.error("--line-data and --line go together")
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.data if os.path.isabs(args.data) else os.path.join(folder, args.data)
     try:
         pixels = parse_pixels(args.pixels)
         reads = extract_reads(load_waveforms(path), args.vdd)
+        line = None
+        if args.line_data:
+            line_path = args.line_data if os.path.isabs(args.line_data) else os.path.join(folder, args.line_data)
+            line = frame_line(line_path, parse_pixels(args.line), args.vdd)
     except (WaveformError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
 
     figures, counts, codes = frame_figures(reads, pixels)
+    if line is not None and "min_code_step" in figures:
+        line_currents, line_codes = line
+        figures["line_distance_lsb"] = line_distance(line_currents, line_codes,
+                                                     [pixels[p] for p in pixels], [codes[p] for p in pixels])
     for read in reads:
         print(f"frame: read pixel ({read.column},{read.row}) code {read.code} at {read.time * 1e6:.2f} us")
     for pixel, current in sorted(pixels.items(), key=lambda item: item[1]):

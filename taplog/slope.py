@@ -41,3 +41,16 @@ def diode_slope_lsb(temp_c, lsb_v=0.55 / 127, ideality=1.0):
     """Open-circuit log slope n k T ln(10) / q, in LSB a decade."""
     thermal = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
     return ideality * thermal * math.log(10) / lsb_v
+
+
+def line_distance(line_currents, line_codes, currents, codes):
+    """Largest distance in LSB of codes from the log line fitted through other codes."""
+    if len(currents) != len(codes) or not currents:
+        raise ValueError("need at least one current and code pair to compare")
+    if any(current <= 0 for current in currents):
+        raise ValueError("currents must be positive")
+    slope = log_slope(line_currents, line_codes)
+    decades = np.log10(np.asarray(line_currents, dtype=float))
+    offset = float(np.mean(np.asarray(line_codes, dtype=float)) - slope * np.mean(decades))
+    fitted = offset + slope * np.log10(np.asarray(currents, dtype=float))
+    return float(np.max(np.abs(np.asarray(codes, dtype=float) - fitted)))

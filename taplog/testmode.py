@@ -65,8 +65,6 @@ def deck_text(header, netlist, root, start, cycles):
     return f"""* test frame at a forced level
 .include {header}
 .include {netlist}
-* codes are whole numbers, so the frames run at reltol 1e-3, which halves their CPU
-.option reltol=1e-3
 .include {STDCELLS}
 .include {root}/cells/taplog.sp
 .include {root}/cells/readout_ctrl.sp
@@ -82,7 +80,7 @@ RPIX vddpixs vddpix 1
 VLOAD vddload 0 {{vddpix}}
 
 * clock, reset and test-frame controls
-VCLK clk 0 pulse(0 {{vdd}} 0.5u 2n 2n 0.498u 1u)
+VCLK clk 0 pulse(0 {{vdd}} 0.5u 10n 10n 0.49u 1u)
 VRST rst 0 pwl(0 0 0.2u 0 0.202u {{vdd}})
 RRST rst rst_n 1k
 VTF tfs 0 {{vdd}}
@@ -112,7 +110,8 @@ set wr_vecnames
 save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) v(xtop.xcl.xp00.lq) v(xtop.xcl.xp10.lq) v(xtop.xcl.xp01.lq) v(xtop.xcl.xp11.lq)
 * stop once all four pixels have locked after the frame reset, every one of them latched before
 stop when time > 3u when v(xtop.xcl.xp00.lq) > 0.5 when v(xtop.xcl.xp10.lq) > 0.5 when v(xtop.xcl.xp01.lq) > 0.5 when v(xtop.xcl.xp11.lq) > 0.5
-tran 10n {stop_us}u 0 20n
+tran 100n {stop_us}u 0 1u
+rusage time
 wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus)
 .endc
 .end

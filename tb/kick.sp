@@ -1,5 +1,7 @@
 * diode node kick and drag
 .include cells/cluster.sp
+.include cells/bias.sp
+.include cells/ramp_dac.sp
 .include cells/aer_pullup.sp
 .include tb/photodiode.sp
 .include tb/array_load.sp
@@ -8,7 +10,9 @@
 VDD vdd 0 {vdd}
 VPIX vddpix 0 {vddpix}
 VLOAD vddload 0 {vddpix}
-IBP ibpix 0 100n
+* pixel bias from the bias block, IREF into the ramp reference diode
+XBIAS iref ibpix vdd 0 bias
+XREF iref pgate vdd 0 ramp_reference
 VLF vlift 0 0.1
 
 * tester bus held at VSS

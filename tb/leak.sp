@@ -1,12 +1,16 @@
 * diode node leakage
 .include cells/cluster.sp
+.include cells/bias.sp
+.include cells/ramp_dac.sp
 .include cells/aer_pullup.sp
 .include tb/photodiode.sp
 
 * supplies and bias
 VDD vdd 0 {vdd}
 VPIX vddpix 0 {vddpix}
-IBP ibpix 0 100n
+* pixel bias from the bias block, IREF into the ramp reference diode
+XBIAS iref ibpix vdd 0 bias
+XREF iref pgate vdd 0 ramp_reference
 VLF vlift 0 0.1
 
 * tester bus held at VSS

@@ -1,5 +1,7 @@
 * supply current of locked pixels
 .include cells/cluster.sp
+.include cells/bias.sp
+.include cells/ramp_dac.sp
 .include tb/photodiode.sp
 .include tb/array_load.sp
 
@@ -7,7 +9,10 @@
 VDD vdd 0 {vdd}
 VPIX vddpix 0 {vddpix}
 VLOAD vddload 0 {vddpix}
-IBP ibpix 0 100n
+* pixel bias from the bias block through an ammeter, IREF into the ramp reference diode
+XBIAS iref ibpix_bias vdd 0 bias
+VIBM ibpix ibpix_bias 0
+XREF iref pgate vdd 0 ramp_reference
 VLF vlift 0 0.1
 RTB tbus 0 1k
 
@@ -33,7 +38,7 @@ XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
 
 .control
 set num_threads=1
-save i(vpix) v(xcl.xp00.lq) v(xcl.xp10.lq) v(xcl.xp01.lq) v(xcl.xp11.lq)
+save i(vpix) i(vibm) v(xcl.xp00.lq) v(xcl.xp10.lq) v(xcl.xp01.lq) v(xcl.xp11.lq)
 tran 10n 40u 0 20n
 * every pixel must be locked before the current counts
 meas tran lock00 find v(xcl.xp00.lq) at=30u
@@ -42,8 +47,11 @@ meas tran lock01 find v(xcl.xp01.lq) at=30u
 meas tran lock11 find v(xcl.xp11.lq) at=30u
 let locked = (lock00 gt 0.5) + (lock10 gt 0.5) + (lock01 gt 0.5) + (lock11 gt 0.5)
 meas tran ipix avg i(vpix) from=20u to=40u
-* the cluster's bias diode carries the bench's 100 nA, shared, and is taken out
-let pixel_current_pa = (-ipix - 100e-9) / 4 * 1e12
+* the cluster's bias diode carries IBPIX, shared, and is taken out
+meas tran ibias avg i(vibm) from=20u to=40u
+let pixel_current_pa = (-ipix - ibias) / 4 * 1e12
+let ibpix_na = ibias * 1e9
+echo "ibpix_na = $&ibpix_na"
 echo "locked_pixels = $&locked"
 echo "pixel_current_pa = $&pixel_current_pa"
 .endc

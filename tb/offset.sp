@@ -1,12 +1,17 @@
 * comparator offset on the test bus
 .include cells/cluster.sp
+.include cells/bias.sp
+.include cells/ramp_dac.sp
 .include tb/photodiode.sp
 .include tb/array_load.sp
 
 * supplies and bias
+VDD vdd 0 {vdd}
 VPIX vddpix 0 {vddpix}
 VLOAD vddload 0 {vddpix}
-IBP ibpix 0 100n
+* pixel bias from the bias block, IREF into the ramp reference diode
+XBIAS iref ibpix vdd 0 bias
+XREF iref pgate vdd 0 ramp_reference
 VLF vlift 0 0.1
 
 * tester bus at 0.40 V through the tester's source impedance
@@ -34,7 +39,7 @@ XD11 pd_1_1 0 photodiode iph=100p
 
 XCL pd_0_0 pd_1_0 pd_0_1 pd_1_1 ramp ibpix tbus vlift testen pxrst cmpen
 + rr0 rr1 rc0 rc1 ackr0 ackr1 ackc0 ackc1 vddpix 0 cluster
-XPU rr0 rr1 rc0 rc1 q0 q1 q2 q3 vddpix 0 aer_pullup
+XPU rr0 rr1 rc0 rc1 q0 q1 q2 q3 vdd 0 aer_pullup
 XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
 
 .control
@@ -43,8 +48,9 @@ save v(ramp) v(pd_0_0) v(xcl.xp00.fq)
 * stop at pixel (0,0)'s fire, the one that this sample measures
 stop when time > 3u when v(xcl.xp00.fq) > 0.5
 tran 20n 60u 0 20n
+* read the ramp at the fire itself, because a printed time can land past the last point
 meas tran t00 when v(xcl.xp00.fq)=0.5 rise=1
-meas tran r00 find v(ramp) at=$&t00
+meas tran r00 find v(ramp) when v(xcl.xp00.fq)=0.5 rise=1
 * node 2 us ahead of the fire, before the comparator's own kick
 let tb00 = t00 - 2e-6
 meas tran p00 find v(pd_0_0) at=$&tb00

@@ -1,7 +1,7 @@
 # Log-slope and code-order tests
 import pytest
 
-from taplog.slope import diode_slope_lsb, log_slope, min_code_step, parse_current
+from taplog.slope import diode_slope_lsb, line_distance, log_slope, min_code_step, parse_current
 
 
 def test_slope_known_answer():
@@ -56,3 +56,50 @@ def test_diode_slope():
     print("kT ln10 / q over 4.33 mV is 12.5 LSB at 0 C and 15.7 at 70 C")
     assert diode_slope_lsb(0) == pytest.approx(12.5, abs=0.1)
     assert diode_slope_lsb(70) == pytest.approx(15.7, abs=0.1)
+
+
+def test_line_distance_known_answer():
+    print("codes 2 LSB off a 14 LSB-a-decade line read 2, whichever side")
+    line_currents = [1e-10, 1e-8, 1e-6, 1e-5]
+    line_codes = [40 + 14 * d for d in (0, 2, 4, 5)]
+    assert line_distance(line_currents, line_codes, [1e-9], [40 + 14 + 2]) == pytest.approx(2.0)
+    assert line_distance(line_currents, line_codes, [1e-9], [40 + 14 - 2]) == pytest.approx(2.0)
+    assert line_distance(line_currents, line_codes, [1e-9, 1e-7], [54, 82]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_distance_catches_scale_and_sign():
+    print("a halved or reversed slope between the frames is far off the line")
+    line_currents = [1e-10, 1e-8, 1e-6, 1e-5]
+    line_codes = [40 + 14 * d for d in (0, 2, 4, 5)]
+    half = line_distance(line_currents, line_codes, [1e-5], [40 + 7 * 5])
+    assert half == pytest.approx(35.0)
+    reversed_codes = line_distance(line_currents, line_codes, [1e-10, 1e-5], [110, 40])
+    assert reversed_codes == pytest.approx(70.0)
+
+
+def test_line_distance_worst_in_both_orders():
+    print("the worst pixel is found whichever order the pixels come in")
+    line_currents = [1e-10, 1e-8, 1e-6, 1e-5]
+    line_codes = [40 + 14 * d for d in (0, 2, 4, 5)]
+    currents = [3.16e-10, 1e-9, 3.16e-8, 3.16e-6]
+    fitted = [40 + 14 * (2.5 + __import__("math").log10(i)) + 7 for i in currents]
+    codes = [round(c) for c in fitted]
+    codes[2] += 3
+    forward = line_distance(line_currents, line_codes, currents, codes)
+    backward = line_distance(line_currents, line_codes, currents[::-1], codes[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward > 2.5
+
+
+def test_line_distance_rejects_bad_input():
+    print("no pairs, unequal lengths, zero current and a one-point line must fail")
+    line_currents = [1e-10, 1e-8]
+    line_codes = [40, 68]
+    with pytest.raises(ValueError):
+        line_distance(line_currents, line_codes, [], [])
+    with pytest.raises(ValueError):
+        line_distance(line_currents, line_codes, [1e-9], [1, 2])
+    with pytest.raises(ValueError):
+        line_distance(line_currents, line_codes, [0.0], [40])
+    with pytest.raises(ValueError):
+        line_distance([1e-9], [40], [1e-9], [40])
