@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl test check signoff frame clean
+.PHONY: all sizing rtl test check signoff frame crossings clean
 
 all: sizing rtl
 
@@ -33,6 +33,9 @@ test: check signoff
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
 	grep '^frame:' build/signoff/taplog.sim.frame/spec/frame/tt/post.log
+
+crossings: all
+	$(PYTHON) -m taplog.crossings --out build/crossings --doc doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -26,11 +26,14 @@ def frame_figures(reads, pixels):
     figures = {"wrong_reads": sum(1 for n in counts.values() if n != 1) + strays}
     codes = codes_by_pixel(reads)
     read_once = [p for p in pixels if counts[p] == 1]
-    if len(read_once) == len(pixels):
-        currents = [pixels[p] for p in pixels]
+    currents = [pixels[p] for p in pixels]
+    if len(read_once) == len(pixels) and len(set(currents)) > 1:
         values = [codes[p] for p in pixels]
         figures["min_code_step"] = min_code_step(currents, values)
         figures["slope_lsb_per_decade"] = log_slope(currents, values)
+    elif len(read_once) == len(pixels):
+        values = [codes[p] for p in pixels]
+        figures["code_spread"] = max(values) - min(values)
     return figures, counts, codes
 
 

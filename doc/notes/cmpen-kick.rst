@@ -2,15 +2,51 @@ CMPEN kick on the diode node
 ============================
 
 When CMPEN rises, the comparator tail goes from its trickle to its full
-current and its common source rises by n Vt ln(40), 130 to 160 mV. That step
-couples through the PD-side input device and lifts the open diode node by about
-20 mV (4.6 LSB) at every corner. The node recovers with its own time constant,
-11 to 16 us at 100 pA. At typical and slow the 100 pA pixel fires 38 to 56 us
-later and reads the same code as a pixel forced to its ideal node. At fast it
-fires about 6 us after CMPEN, still 14.5 mV high, and read 3 codes later than
-the forced pixel.
+current and its common source rises by n Vt ln(ratio). That step couples
+through the PD-side input device and lifts the open diode node. During the
+ramp the common source follows RAMP while the ramp-side device carries the
+tail, and drags the node up further through the same capacitance. The node
+recovers with its own time constant, 11 to 16 us at 100 pA. At typical and
+slow the 100 pA pixel fires 38 to 56 us after CMPEN and reads the same code as
+a pixel forced to its ideal node. At fast it fires about 13 us after CMPEN,
+before the node has recovered.
 
-First attempt: the input pair went from 8u/1u to 3u/1u, which cut the kick to
-11.8 mV. The 100 pA pixel at fast still reads about 2 codes past the forced
-pixel, because the kick has not decayed and the node also sits 2.6 mV high from
-the T-switch leakage at 70 C. The row stays pending with that figure.
+The ``kick`` bench at fast measures it on a bench-diode node at 100 pA against
+a pixel forced to the ideal node (row ``pd_kick_drag``, at most 1 LSB). Every
+figure below is from that bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Kick
+     - Drag at the fire
+     - Code shift
+   * - Release one: 8u/1u pair, trickle 1/80 of the tail, 100 nA ideal IBPIX
+     - 20 mV
+     - not measured
+     - 3 LSB
+   * - 1. Pair 3u/1u
+     - 11.8 mV
+     - not measured
+     - about 2 LSB
+   * - 2. Trickle raised to a quarter of the tail (XMTK 1u/2u, 50 nA), IBPIX
+       from the bias block
+     - 10.6 mV
+     - 12.5 mV
+     - 3 LSB
+   * - 2, after XM6 went to 40 nA (systematic offset at fast 4.3 to 2.3 mV)
+     - 10.6 mV
+     - 7.1 mV
+     - 2 LSB
+   * - 3. Pair 4u/1u on top of 2
+     - 7.9 mV
+     - 6.6 mV
+     - 2 LSB
+
+The trickle halves the kick and stays, at a cost of about 45 nW a pixel at
+typical, because the model carries what is left. Halving the pair moves
+neither figure much, because the node's own capacitance and the diode set most
+of the coupling, and it raises the offset sigma by 1.4, so the 8u/1u pair
+stays. The row stays unmet at 2 LSB and is listed in the pending list with
+these three attempts.
