@@ -29,13 +29,6 @@ module readout_ctrl (
   localparam logic [8:0] RAMP_CYCLE = 9'd384;
   localparam logic [6:0] TOP_CODE = 7'd127;
 
-  typedef enum logic [1:0] {
-    IDLE,
-    ROW_ACK,
-    COLUMN_ACK,
-    RELEASE
-  } state_t;
-
   // Frame state
   logic [8:0] cycle;
   logic       test_mode;
@@ -52,33 +45,33 @@ module readout_ctrl (
   logic [6:0] ramp_code;
 
   // Arbiter state
-  state_t     state;
-  state_t     state_next;
   logic [1:0] row_seen;
   logic [1:0] column_seen;
-  logic       hush;
-  logic       pending;
+  logic [1:0] row_late;
+  logic       serving;
+  logic       serving_next;
   logic       row_select;
   logic       row_select_next;
-  logic       column_select;
-  logic       column_select_next;
+  logic       row_done;
+  logic [1:0] row_first;
+  logic       row_first_select;
+  logic       pending;
   logic [1:0] ack_row_next;
-  logic [1:0] ack_col_next;
-  logic       take;
+  logic [1:0] burst;
+  logic [1:0] column_raise;
+  logic [1:0] column_raised;
+  logic [1:0] column_dropped;
+  logic       queued;
   logic [1:0][6:0] row_code;
+  logic [6:0] burst_code;
   logic [3:0][6:0] stored_code;
   logic [3:0][1:0] read_count;
-  logic [1:0] pixel_index;
-  logic       row_first;
-  logic       column_first;
 
   assign cycle_next = cycle + 9'd1;
   assign frame_end = (cycle == LAST_CYCLE);
-  assign pending = (state != IDLE) || hush || (|row_seen);
+  assign pending = serving || (|row_seen);
   assign ramp_window = (cycle_next >= RAMP_CYCLE);
   assign ramp_code = cycle_next[6:0];
-  assign row_first = (row_seen == 2'b10);
-  assign column_first = (column_seen == 2'b10);
 
   // Frame sequencer
   always_comb begin
@@ -150,8 +143,10 @@ module readout_ctrl (
     end
   end
 
-  // Sample the request lines once
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Sample the request lines on the falling edge. The last acknowledge edge
+  // is then half a cycle back, longer than a line takes to fall (100 ns) or
+  // rise (300 ns), so no sample shows a line from before that edge.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       row_seen <= 2'b00;
       column_seen <= 2'b00;
@@ -161,93 +156,98 @@ module readout_ctrl (
     end
   end
 
-  // Track each row's crossing code while its line is released. The code of
-  // the last cycle before the sampled request rose is the crossing code.
-  // A second pixel of a row that crosses while the row line is still held
-  // low reads the code of the first one.
+  // Sample the row lines again on the rising edge, for the code only
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      row_late <= 2'b00;
+    end else begin
+      row_late <= req_row;
+    end
+  end
+
+  // Track each row's crossing code. It freezes once the line is seen low at
+  // a rising edge and the falling edge after it, so a line that a slow
+  // comparator pulls after the falling edge of its cycle keeps that cycle's
+  // code.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       row_code <= '0;
     end else begin
       for (int r = 0; r < 2; r++) begin
-        if (!row_seen[r]) begin
+        if (!(row_late[r] && row_seen[r])) begin
           row_code[r] <= code;
         end
       end
     end
   end
 
-  // Handshake arbiter, lowest row and column first
-  always_comb begin
-    state_next = state;
-    row_select_next = row_select;
-    column_select_next = column_select;
-    ack_row_next = ack_row;
-    ack_col_next = ack_col;
-    take = 1'b0;
+  // Burst arbiter, lowest row first
+  assign burst = serving ? column_seen : 2'b00;
+  assign row_done = !serving || (burst == 2'b00 && !row_seen[row_select]);
+  assign row_first = row_seen[0] ? 2'b01 : {row_seen[1], 1'b0};
+  assign row_first_select = !row_seen[0];
 
-    if (!hush) begin
-      case (state)
-        IDLE: begin
-          if (cmpen && (|row_seen)) begin
-            row_select_next = row_first;
-            ack_row_next = row_first ? 2'b10 : 2'b01;
-            state_next = ROW_ACK;
-          end
-        end
-        ROW_ACK, RELEASE: begin
-          if (|column_seen) begin
-            take = 1'b1;
-            column_select_next = column_first;
-            ack_col_next = column_first ? 2'b10 : 2'b01;
-            state_next = COLUMN_ACK;
-          end else if (!row_seen[row_select]) begin
-            ack_row_next = 2'b00;
-            state_next = IDLE;
-          end
-        end
-        COLUMN_ACK: begin
-          if (!column_seen[column_select]) begin
-            ack_col_next = 2'b00;
-            state_next = RELEASE;
-          end
-        end
-        default: begin
-          state_next = IDLE;
-        end
-      endcase
+  always_comb begin
+    serving_next = serving;
+    row_select_next = row_select;
+    ack_row_next = ack_row;
+
+    // Move ACK_ROW only at an edge without a burst
+    if (row_done) begin
+      serving_next = cmpen && (|row_seen);
+      row_select_next = row_first_select;
+      ack_row_next = cmpen ? row_first : 2'b00;
     end
 
     // Drop every acknowledge at the end of the frame
     if (frame_end) begin
-      state_next = IDLE;
+      serving_next = 1'b0;
       ack_row_next = 2'b00;
-      ack_col_next = 2'b00;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= IDLE;
+      serving <= 1'b0;
       row_select <= 1'b0;
-      column_select <= 1'b0;
       ack_row <= 2'b00;
-      ack_col <= 2'b00;
-      hush <= 1'b0;
     end else begin
-      state <= state_next;
+      serving <= serving_next;
       row_select <= row_select_next;
-      column_select <= column_select_next;
       ack_row <= ack_row_next;
-      ack_col <= ack_col_next;
-      // Ignore the sampled lines for one cycle after every acknowledge edge,
-      // because they still show the pixel's state from before the edge.
-      hush <= (ack_row_next != ack_row) || (ack_col_next != ack_col);
     end
   end
 
-  // Latch code and address
-  assign pixel_index = {row_select, column_select_next};
+  // Raise ACK_COL at the burst edge and drop it at the next falling edge.
+  // ACK_COL and ACK_ROW then never move on one edge, because a pixel of the
+  // next row would lock unread through its lock stack in the skew between
+  // them. Each flop changes on its own edge, so the XOR cannot glitch.
+  // A burst on the frame's last edge is read but not acknowledged, because
+  // PXRST clears the pixels there.
+  assign column_raise = frame_end ? 2'b00 : burst;
+  assign ack_col = column_raised ^ column_dropped;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      column_raised <= 2'b00;
+    end else begin
+      column_raised <= column_raised ^ column_raise;
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      column_dropped <= 2'b00;
+    end else begin
+      column_dropped <= column_raised;
+    end
+  end
+
+  // Read port, one read a cycle
+  // The second read of a two-column burst goes out one cycle later with the
+  // same row and code. A two-column burst ends its row, so the next burst is
+  // at least two edges away and never meets a full queue.
+  assign burst_code = row_code[row_select];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -255,17 +255,21 @@ module readout_ctrl (
       latch_row <= 1'b0;
       latch_col <= 1'b0;
       latch_code <= 7'd0;
+      queued <= 1'b0;
     end else begin
-      latch_strobe <= take;
-      if (take) begin
+      latch_strobe <= (|burst) || queued;
+      queued <= &burst;
+      if (|burst) begin
         latch_row <= row_select;
-        latch_col <= column_select_next;
-        latch_code <= row_code[row_select];
+        latch_col <= !burst[0];
+        latch_code <= burst_code;
+      end else if (queued) begin
+        latch_col <= 1'b1;
       end
     end
   end
 
-  // Keep each pixel's result until the next ramp starts
+  // Write each burst to the readback, clear it when a ramp starts
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stored_code <= '0;
@@ -275,11 +279,15 @@ module readout_ctrl (
       stored_code <= '0;
       pixel_valid <= 4'b0000;
       read_count <= '0;
-    end else if (take) begin
-      stored_code[pixel_index] <= row_code[row_select];
-      pixel_valid[pixel_index] <= 1'b1;
-      if (read_count[pixel_index] != 2'd3) begin
-        read_count[pixel_index] <= read_count[pixel_index] + 2'd1;
+    end else begin
+      for (int p = 0; p < 4; p++) begin
+        if (burst[p % 2] && row_select == p / 2) begin
+          stored_code[p] <= burst_code;
+          pixel_valid[p] <= 1'b1;
+          if (read_count[p] != 2'd3) begin
+            read_count[p] <= read_count[p] + 2'd1;
+          end
+        end
       end
     end
   end

@@ -13,22 +13,28 @@ SOURCES = [
     "tb/logic/readout_ctrl_tb.sv",
 ]
 
-# Pixel timing sets in ns: comparator decision, line fall, line rise, lock
+# Pixel timing sets in ns: comparator decision, line fall, line rise, lock,
+# and how much later than ACK_ROW's edges the pixels see ACK_COL fall. The
+# limit set takes the specification's 500 ns decision delay.
 TIMINGS = {
-    "nominal": (300, 100, 300, 20),
-    "fast": (20, 10, 40, 5),
-    "slow": (450, 100, 300, 50),
+    "nominal": (300, 100, 300, 20, 0),
+    "fast": (20, 10, 40, 5, 0),
+    "slow": (450, 100, 300, 50, 0),
+    "limit": (500, 100, 300, 50, 0),
+    "skew": (300, 100, 300, 0.1, 1),
 }
 
-# Figures that add up over the timing sets; the others keep their worst
+# Figures that add up over the timing sets; the others keep their worst,
+# which is the lowest for those listed as such
 SUMMED = ("failures", "unknown_outputs")
-ORDER = ("failures", "unknown_outputs", "equal_119_lost", "cycles_per_read",
-         "cycles_row_change", "read_latency")
+LOWEST = ("equal_top_code",)
+ORDER = ("failures", "unknown_outputs", "equal_119_lost", "equal_lost", "equal_unserved",
+         "equal_top_code", "cycles_per_read", "cycles_row_change", "read_latency")
 
 
 def build(name, timing, out):
     image = out / f"readout_ctrl_tb_{name}.vvp"
-    names = ("DECISION_NS", "LINE_FALL_NS", "LINE_RISE_NS", "LOCK_NS")
+    names = ("DECISION_NS", "LINE_FALL_NS", "LINE_RISE_NS", "LOCK_NS", "ACK_COL_FALL_NS")
     command = ["iverilog", "-g2012", "-Wall", "-s", "readout_ctrl_tb", "-o", str(image)]
     command += [f"-Preadout_ctrl_tb.{key}={value}" for key, value in zip(names, timing)]
     command += [str(ROOT / source) for source in SOURCES]
@@ -71,9 +77,13 @@ def main():
             print(f"building timing set {name}", flush=True)
             image = build(name, timing, out)
             figures = run(name, image, out)
+            summary = ", ".join(f"{key} {figures[key]}" for key in ORDER)
+            print(f"timing set {name}: {summary}", flush=True)
             for key, value in figures.items():
                 if key in SUMMED:
                     totals[key] = totals.get(key, 0) + value
+                elif key in LOWEST:
+                    totals[key] = min(totals.get(key, value), value)
                 else:
                     totals[key] = max(totals.get(key, value), value)
     except (RuntimeError, OSError) as error:
