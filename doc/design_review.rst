@@ -166,3 +166,146 @@ Second review
      - The controller has separate inputs for the short frame and for TESTEN.
        The model bench must charge each PD after PXRST.
      - Controller ports; the model bench is not built yet (pending).
+
+Review of release one
+---------------------
+
+The landed release one was read and run on a clean checkout. The cases below
+are that review's, with the fix made in release two and the run that covers
+each. Figures come from ``signoff sim`` runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The comparator had no estimated wire load and the pixel none on 13
+       nodes. A typical frame at 316 pA, 1 nA, 31.6 nA and 3.16 uA stopped at
+       458.7 us, slow offset sample 11 at 34.3 us, and 33 of 80 test-mode
+       samples stopped.
+     - blocks every corner and mismatch row
+     - Every net of the comparator, pixel, cluster and top level carries an
+       estimated load (0.5 fF a series-stack node, 1 fF a logic net, 2 fF a
+       latch node, 4 to 15 fF a shared or inter-block wire), until the
+       extraction replaces them.
+     - Project rows ``frame_between_reads`` and ``frame_between_line``: the
+       frame at those four currents after the main frame, each read once and
+       within 2 LSB of the main frame's line. The 40 slow offset samples all
+       run (1.82 mV sigma).
+   * - R15
+     - The slow frame stopped at the 100 pA pixel's lock at reltol 1e-3, and a
+       looser bench diode read a wrong code with no warning.
+     - blocks the slow frame rows
+     - The frame and test-mode decks no longer loosen reltol. They run at
+       sign-off's 1e-4 and gain their time from the step cap, the clock
+       edges and the KLU solver instead (``doc/notes/frame-cpu.rst``). Codes
+       are compared exactly with a reference at reltol 1e-4 and a 10 ns step.
+     - The frame bench at slow in CI; the reference comparison in
+       ``doc/notes/frame-cpu.rst``.
+   * - R16
+     - The offset bench read the ramp at a time printed to seven digits,
+       which landed past the last time point when the run stopped at the fire.
+     - voids a mismatch sample
+     - The ramp is read with a ``when`` measure at the fire.
+     - The 40 offset samples at slow.
+   * - R17
+     - The pixel benches fed IBPIX from an ideal 100 nA source.
+     - misstates the delay and power margins
+     - Every pixel bench feeds the cluster from the bias block, with IREF
+       into the ramp reference diode. This showed the comparator's
+       systematic offset at fast (4.3 mV), which a 4 mV overdrive could not
+       beat (1100 ns). XM6 went from 20 to 40 nA, which brings the offset to
+       2.3 mV and the delay to 364 ns.
+     - ``decision_delay_corners`` at every corner; the ``locked`` bench prints
+       IBPIX (93 nA at fast).
+   * - R18
+     - The delay bench stepped the ramp about 0.40 V while the forced node sat
+       at 386.9 mV at fast.
+     - decision_delay_corners unmeasured at fast
+     - The bench runs twice: once with the ramp parked 50 mV low to find the
+       node, then stepping from 0.3 mV below to 4 mV above it. It refuses a
+       figure if the node moved by more than 0.1 mV between the runs.
+     - ``decision_delay_corners`` at fast.
+   * - R19
+     - A typical frame took 16 CPU-minutes (41,552 time points) and CI about
+       60 minutes on 8 cores.
+     - breaks CI on a smaller machine
+     - The 20 ns step cap and the frame's reltol of 1e-3 are gone, the clock
+       has 100 ns edges and the whole-circuit decks use KLU. Each change was
+       measured on the typical frame (``doc/notes/frame-cpu.rst``).
+     - The CPU of each bench in the README, from the CI run's logs.
+   * - R20
+     - Wire-load capacitors in the drawn cells would fail LVS.
+     - blocks the drawn cluster's LVS
+     - The drawn cells lose their loads when the extracted netlist replaces
+       them.
+     - LVS in ``signoff/cluster.toml``.
+   * - R21
+     - Four equal crossings at 10 uA and 0 C (code 119) lost two reads.
+     - wrong image on a uniform bright scene
+     - Burst read: the controller reads every requesting column of the
+       acknowledged row at once, samples the request lines on the falling
+       edge, and needs no idle cycle after an acknowledge
+       (``doc/notes/burst-read.rst``).
+     - Logic bench: four equal crossings at every code from 100 to 127 (all
+       read up to 124, or 123 at a 500 ns decision delay), two pixels of one
+       row one code apart. The whole-circuit frame at slow with four 10 uA
+       pixels, run outside CI (``doc/crossings.rst``).
+
+Reading review of the burst read
+--------------------------------
+
+The burst read changes the readout's architecture, so it was given, before it
+was built, to a reviewer who had no part in it, with the specification and the
+plan, to break by reading. Each case is covered by the logic bench
+(``tb/logic``), and ``doc/notes/burst-read.rst`` gives the bench cases in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At a row change, lowering ACK_COL and raising the next ACK_ROW on one
+       edge lets a pixel of the next row lock through its series lock stack
+       during the skew between the two, with nothing latched. Two reads are
+       lost, in every test frame at 0.40 V too.
+     - blocks
+     - ACK_COL rises at a rising edge and falls at the next falling edge.
+       ACK_ROW moves only at a later rising edge, once the lines are seen
+       high.
+     - Timing set ``skew`` (ACK_COL falls 1 ns late, the pixel locks on
+       0.1 ns of overlap) with four at 119, four at 66, two of one column at
+       119 and the test frame at 81; an assertion after every edge.
+   * - B2
+     - With the specification's 500 ns decision delay at slow, a request that
+       falls after the middle of cycle c misses the falling-edge sample and is
+       stored as c + 1.
+     - risks codes at slow
+     - A rising-edge flip-flop on each row line sets the code.
+     - Timing sets ``slow`` (450 ns) and ``limit`` (500 ns) with crossings at
+       38, 66, 93 and 107; a test frame with one pixel deciding 1.6 us after
+       its step.
+   * - B3
+     - The last burst can be read on the frame's last edge, its queued read
+       strobed in the next frame, and a following test frame can clear the
+       readback on that edge.
+     - risks reads near the top
+     - Both readbacks are written at the burst edge; the read port finishes
+       its queue in cycle 0 or 1 of the next frame.
+     - Lone pixels at 125 to 127, four at 123 and at 124 followed directly by
+       a test frame.
+   * - B4
+     - The bench expected no read of lone pixels at 125 and 126.
+     - bench only
+     - Expected results follow the bound of the burst read.
+     - Crossings at 124, 125, 126 and 127.

@@ -70,6 +70,7 @@ def deck_text(header, netlist, root, start, cycles):
 .include {root}/cells/readout_ctrl.sp
 .include {root}/tb/photodiode.sp
 .include {root}/tb/array_load.sp
+.option klu
 .model readout_ctrl_logic d_cosim (simulation="ivlng" sim_args=["./controller.vvp"] delay=200p)
 
 * supplies
@@ -80,7 +81,7 @@ RPIX vddpixs vddpix 1
 VLOAD vddload 0 {{vddpix}}
 
 * clock, reset and test-frame controls
-VCLK clk 0 pulse(0 {{vdd}} 0.5u 10n 10n 0.49u 1u)
+VCLK clk 0 pulse(0 {{vdd}} 0.45u 100n 100n 0.4u 1u)
 VRST rst 0 pwl(0 0 0.2u 0 0.202u {{vdd}})
 RRST rst rst_n 1k
 VTF tfs 0 {{vdd}}

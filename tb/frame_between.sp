@@ -2,6 +2,9 @@
 .param iph00=100p iph10=10n iph01=1u iph11=10u
 .include tb/frame_circuit.sp
 
+* KLU factors the whole circuit's matrix in about three quarters of the time of the default solver
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

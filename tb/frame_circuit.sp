@@ -13,8 +13,10 @@ RPIX vddpixs vddpix 1
 VLOAD vddload 0 {vddpix}
 
 * clock and reset
-* 10 ns edges: each edge is a pair of breakpoints, and steeper ones only add time points
-VCLK clk 0 pulse(0 {vdd} 0.5u 10n 10n 0.49u 1u)
+* 100 ns edges, centred on the cycle boundaries
+* Each edge ends in a breakpoint after which ngspice cuts the step to a tenth of the edge, so
+* 2 ns edges cost a third more time points for the same codes.
+VCLK clk 0 pulse(0 {vdd} 0.45u 100n 100n 0.4u 1u)
 VRST rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 RRST rst rst_n 1k
 RTF test_frame 0 1k

@@ -17,7 +17,7 @@ RPIX vddpixs vddpix 1
 VLOAD vddload 0 {vddpix}
 
 * clock and reset
-VCLK clk 0 pulse(0 {vdd} 0.5u 10n 10n 0.49u 1u)
+VCLK clk 0 pulse(0 {vdd} 0.45u 100n 100n 0.4u 1u)
 VRST rst 0 pwl(0 0 0.2u 0 0.202u {vdd})
 RRST rst rst_n 1k
 RTF test_frame 0 1k
@@ -75,6 +75,9 @@ CWRR0 rrow0 0 10f
 CWRR1 rrow1 0 10f
 CWRC0 rcol0 0 10f
 CWRC1 rcol1 0 10f
+
+* KLU factors the whole circuit's matrix in about three quarters of the time of the default solver
+.option klu
 
 .control
 set num_threads=1
