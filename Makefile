@@ -4,9 +4,9 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl test check signoff frame clean
+.PHONY: all sizing rtl layout plot test check signoff frame clean
 
-all: sizing rtl
+all: sizing rtl layout
 
 sizing: build/sizing/tt/gmid_nmos.csv
 
@@ -18,6 +18,14 @@ rtl: build/rtl/readout_ctrl.vvp
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv rtl/readout_ctrl_cosim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s readout_ctrl_cosim -o $@ rtl/readout_ctrl_cosim.sv rtl/readout_ctrl.sv
+
+layout: build/layout/cluster.gds
+
+build/layout/cluster.gds: layout/cluster.py
+	$(PYTHON) layout/cluster.py $@
+
+plot: build/layout/cluster.gds
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png
 
 check:
 	$(PYTHON) -m pytest -v tests

@@ -83,21 +83,4 @@ XMTL tm tsb VLIFT VSS sg13_lv_nmos w=0.15u l=0.13u
 XMRR REQ_ROW_N req VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRC1 REQ_COL_N ACK_ROW rc1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRC2 rc1 req VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* estimated wire loads, 1 fF a logic net and 2 fF a latch node with its cross-coupling,
-* until the cluster is extracted
-* without them the sub-femtofarad latch nodes let Newton land the lock latch in its
-* other state during the comparator's edge
-CWOUT out VSS 1f
-CWFQ fq VSS 2f
-CWFQB fqb VSS 2f
-CWFQN fqn VSS 1f
-CWREQ req VSS 1f
-CWLQ lq VSS 2f
-CWLQB lqb VSS 2f
-CWEN en VSS 1f
-CWENB enb VSS 1f
-CWSH sh VSS 1f
-CWSHB shb VSS 1f
-CWTS ts VSS 1f
-CWTSB tsb VSS 1f
 .ends pixel
