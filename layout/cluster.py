@@ -90,25 +90,26 @@ SIZES = {
 # Device rows of one pixel: columns of diffusion alternate with DEVICE:GATE
 # fingers; the comparator's own nets carry a cmp_ prefix
 COMPARATOR_P = [
-    "VDDPIX XMENP:en cmp_enb",
     "VDDPIX XMTKP:lqb cmp_trkb",
-    "VBP XMGP:cmp_enb cmp_vbl",
-    "VDDPIX XMGU:en cmp_vbl",
-    "VDDPIX XMT:cmp_vbl cmp_tail XMT:cmp_vbl VDDPIX",
     "VDDPIX XMTK:VBP cmp_tk XMTKS:cmp_trkb cmp_tail",
+    "VDDPIX XMT:cmp_vbl cmp_tail XMT:cmp_vbl VDDPIX",
     "dummy XM1",
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP "
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP cmp_n1",
     "dummy XM1",
-    "VDDPIX XMBC:cmp_vbl cmp_bst XMBC:cmp_vbl VDDPIX",
     "cmp_bst XMB:cmp_outb cmp_tail",
+    "VDDPIX XMBC:cmp_vbl cmp_bst XMBC:cmp_vbl VDDPIX",
     "VDDPIX XM6:cmp_vbl cmp_o2",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
+    "VDDPIX XMENP:en cmp_enb",
+    "VBP XMGP:cmp_enb cmp_vbl",
+    "VDDPIX XMGU:en cmp_vbl",
 ]
+# the second stage sits under its load, beside the mirror
 COMPARATOR_N = [
-    "VSS XMENN:en cmp_enb",
     "VSS XMTKN:lqb cmp_trkb",
+    "VSS XMENN:en cmp_enb",
     "dummy XM3",
     "cmp_n1 XM4:cmp_n2 VSS XM3:cmp_n2 cmp_n2 XM3:cmp_n2 VSS XM4:cmp_n2 cmp_n1",
     "dummy XM3",
@@ -117,6 +118,10 @@ COMPARATOR_N = [
     "VSS XMON:cmp_o2 cmp_outb",
     "VSS XMON2:cmp_outb out",
 ]
+# comparator tracks from the PMOS row up; the high-impedance nodes n1 and o2
+# have empty slots beside them, and PD runs beside the quiet bias line
+COMPARATOR_TRACKS = ["RAMP", "VBP", "PD", "en", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "cmp_bst",
+                     "cmp_tail", "cmp_n2", "", "cmp_n1", "", "cmp_vbl", "", "cmp_o2"]
 LOGIC_P = [
     "VDDPIX XMF1P:PXRST fq1 XMF2P:fqb fq",
     "VDDPIX XMF3P:out fb1 XMF4P:fq fqb",
@@ -273,7 +278,8 @@ class Row:
 
     def __init__(self, kind, specs, rail_extra=0.0):
         self.kind = kind
-        self.devices = [Device(kind, spec) for spec in specs]
+        self.order = [float(spec.split()[1]) if spec.startswith("skip") else Device(kind, spec) for spec in specs]
+        self.devices = [item for item in self.order if isinstance(item, Device)]
         self.width = max(device.finger_width for device in self.devices)
         self.rail_offset = self.width + RAIL_OFFSET + rail_extra
         self.edge = None
@@ -432,7 +438,8 @@ def pixel_cell():
             return (net == "PD" and tier == "comparator", upper / (len(here) + (len(tiers_of[net]) > 1)), net)
         return sorted(nets, key=share)
     logic_tracks = order("logic", "logic_n", "logic_p", "logic_p")
-    comparator_tracks = order("comparator", "comparator_p", "comparator_n", "comparator_p")
+    comparator_tracks = COMPARATOR_TRACKS
+    assert sorted(filter(None, comparator_tracks)) == sorted(order("comparator", "comparator_p", "comparator_n", "comparator_p"))
 
     # stack the rows from the bottom edge (logic NMOS rail) to the top edge (comparator NMOS rail)
     logic_n, logic_p = rows["logic_n"], rows["logic_p"]
@@ -448,7 +455,8 @@ def pixel_cell():
     comparator_p.sign, comparator_p.edge = -1, rail_vdd + comparator_p.rail_offset
     y = comparator_p.edge + TRACK_OFFSET
     for net in comparator_tracks:
-        tracks["comparator"][net] = y
+        if net:
+            tracks["comparator"][net] = y
         y += PITCH
     top_track = y - PITCH
     comparator_n.sign, comparator_n.edge = 1, top_track + TRACK_OFFSET
@@ -463,10 +471,14 @@ def pixel_cell():
     right = 0.0
     for tier, names in tiers.items():
         cursor = {name: strap_x + 0.5 for name in names}
-        waiting = {name: list(rows[name].devices) for name in names}
+        waiting = {name: list(rows[name].order) for name in names}
         while any(waiting.values()):
             name = min((name for name in names if waiting[name]), key=lambda name: cursor[name])
-            cursor[name] = rows[name].place(waiting[name].pop(0), cursor[name], routed, tracks[tier], stubs)
+            item = waiting[name].pop(0)
+            if isinstance(item, float):
+                cursor[name] += item
+            else:
+                cursor[name] = rows[name].place(item, cursor[name], routed, tracks[tier], stubs)
         right = max(right, *cursor.values())
 
     # join nets that have tracks in both channels
