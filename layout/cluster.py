@@ -118,10 +118,12 @@ COMPARATOR_N = [
     "VSS XMON:cmp_o2 cmp_outb",
     "VSS XMON2:cmp_outb out",
 ]
-# comparator tracks from the PMOS row up; the high-impedance nodes n1 and o2
-# have empty slots beside them, and PD runs beside the quiet bias line
-COMPARATOR_TRACKS = ["RAMP", "VBP", "PD", "en", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "cmp_bst",
-                     "cmp_tail", "cmp_n2", "", "cmp_n1", "", "cmp_vbl", "", "cmp_o2"]
+# Comparator tracks from the PMOS row up. The high-impedance nodes n1 and o2
+# and the diode node PD have empty slots beside them, and PD runs beside the
+# bias line, because coupling from a switching net slows a decision or kicks PD.
+COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "en", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "cmp_bst",
+                     "cmp_tail", "cmp_vbl", "cmp_n2", "", "cmp_n1", "", "cmp_o2"]
+PD_SHIELDS = ["VLIFT", "TBUS"]
 LOGIC_P = [
     "VDDPIX XMF1P:PXRST fq1 XMF2P:fqb fq",
     "VDDPIX XMF3P:out fb1 XMF4P:fq fqb",
@@ -438,6 +440,11 @@ def pixel_cell():
             return (net == "PD" and tier == "comparator", upper / (len(here) + (len(tiers_of[net]) > 1)), net)
         return sorted(nets, key=share)
     logic_tracks = order("logic", "logic_n", "logic_p", "logic_p")
+
+    # shield the diode node between the quiet VLIFT and TBUS lines, since a kick on PD moves its code
+    logic_tracks = [net for net in logic_tracks if net not in PD_SHIELDS]
+    at = logic_tracks.index("PD")
+    logic_tracks[at:at + 1] = ["", PD_SHIELDS[0], "PD", PD_SHIELDS[1], ""]
     comparator_tracks = COMPARATOR_TRACKS
     assert sorted(filter(None, comparator_tracks)) == sorted(order("comparator", "comparator_p", "comparator_n", "comparator_p"))
 
@@ -448,7 +455,8 @@ def pixel_cell():
     tracks = {"logic": {}, "comparator": {}}
     y = logic_n.edge + TRACK_OFFSET
     for net in logic_tracks:
-        tracks["logic"][net] = y
+        if net:
+            tracks["logic"][net] = y
         y += PITCH
     logic_p.sign, logic_p.edge = 1, y - PITCH + TRACK_OFFSET
     rail_vdd = logic_p.y(logic_p.rail_offset)
