@@ -227,7 +227,7 @@ class Device:
         self.dummy = spec.startswith("dummy")
         if self.dummy:
             like = spec.split()[1]
-            width, length, fingers = SIZES[like]
+            width, _, fingers = SIZES[like]
             rail = self.rail
             words = [rail, f"{like}:{rail}", rail]
             self.finger_width = width / fingers
@@ -278,12 +278,11 @@ class Device:
 class Row:
     """A row of devices facing its channel; local y grows from the channel toward the rail."""
 
-    def __init__(self, kind, specs, rail_extra=0.0):
+    def __init__(self, kind, specs):
         self.kind = kind
-        self.order = [float(spec.split()[1]) if spec.startswith("skip") else Device(kind, spec) for spec in specs]
-        self.devices = [item for item in self.order if isinstance(item, Device)]
+        self.devices = [Device(kind, spec) for spec in specs]
         self.width = max(device.finger_width for device in self.devices)
-        self.rail_offset = self.width + RAIL_OFFSET + rail_extra
+        self.rail_offset = self.width + RAIL_OFFSET
         self.edge = None
         self.sign = None
 
@@ -319,13 +318,13 @@ class Row:
         rail = self.rail_offset
         x0 = device.x
 
-        # active, widened under the contacts of a narrow device
+        # draw the active, widened under the contacts of a narrow device
         self.box(cell, ACTIV, x0 - 0.15, 0, x0 + device.offsets[-1] + 0.15, width)
         if width < 0.3:
             for offset in device.offsets:
                 self.box(cell, ACTIV, x0 + offset - 0.15, 0, x0 + offset + 0.15, 0.3)
 
-        # gates with their contact pads
+        # draw the gates with their contact pads
         for n, length in enumerate(device.lengths):
             gx = x0 + device.gate_x(n)
             pad = max(length, 0.3)
@@ -341,7 +340,7 @@ class Row:
             if device.gates[n][1] in routed:
                 via1(cell, gx, self.y(-0.22))
 
-        # source and drain columns
+        # draw the source and drain columns
         centres = device.contacts()
         for offset, net in zip(device.offsets, device.columns):
             cx = x0 + offset
@@ -352,7 +351,7 @@ class Row:
             if net in routed and not device.dummy:
                 via1(cell, cx, self.y(0.15))
 
-        # dummies tie gate, source and drain to the rail in one piece of metal
+        # tie a dummy's gate, source and drain to the rail in one piece of metal
         if device.dummy:
             self.box(cell, METAL1, x0 - 0.13, centres[0] - 0.2, x0 + device.offsets[-1] + 0.13, rail)
 
@@ -369,7 +368,6 @@ class Row:
 
     def extent(self):
         return self.devices[0].x - 0.155, self.devices[-1].x + self.devices[-1].span() - 0.155
-
 
 
 def stub_span(x, y_terminal, y_track, net):
@@ -411,7 +409,7 @@ def pixel_cell():
         "logic_n": Row("n", LOGIC_N),
         "logic_p": Row("p", LOGIC_P),
         "comparator_p": Row("p", COMPARATOR_P),
-        "comparator_n": Row("n", COMPARATOR_N, rail_extra=0.0),
+        "comparator_n": Row("n", COMPARATOR_N),
     }
     tiers = {"logic": ("logic_n", "logic_p"), "comparator": ("comparator_p", "comparator_n")}
 
@@ -428,25 +426,26 @@ def pixel_cell():
     routed = {net for net, where in uses.items() if len(where) > 1 or net in PORTS}
     tiers_of = {net: {tier for tier, _ in where} for net, where in uses.items()}
 
-    # order each channel's tracks by the share of terminals in the row above it,
-    # so that stubs from the two sides can share an x; wires from the other
-    # channel arrive through the PMOS side, and PD runs nearest the PD area
-    def order(tier, below, above, pmos_side):
+    # order the logic tracks by the share of terminals in the row above, so that
+    # stubs from the two sides can share an x; wires from the comparator's
+    # channel count as PMOS terminals, since they arrive through that row
+    def order(tier, above, pmos_side):
         nets = [net for net in uses if net in routed and tier in tiers_of[net]]
 
         def share(net):
             here = [name for where, name in uses[net] if where == tier]
-            upper = sum(name == above for name in here) + (len(tiers_of[net]) > 1) * (pmos_side == above)
-            return (net == "PD" and tier == "comparator", upper / (len(here) + (len(tiers_of[net]) > 1)), net)
+            crossing = len(tiers_of[net]) > 1
+            upper = sum(name == above for name in here) + crossing * (pmos_side == above)
+            return upper / (len(here) + crossing), net
         return sorted(nets, key=share)
-    logic_tracks = order("logic", "logic_n", "logic_p", "logic_p")
+    logic_tracks = order("logic", "logic_p", "logic_p")
 
-    # shield the diode node between the quiet VLIFT and TBUS lines, since a kick on PD moves its code
+    # shield PD between the quiet VLIFT and TBUS lines, since a kick on PD moves its code
     logic_tracks = [net for net in logic_tracks if net not in PD_SHIELDS]
     at = logic_tracks.index("PD")
     logic_tracks[at:at + 1] = ["", PD_SHIELDS[0], "PD", PD_SHIELDS[1], ""]
     comparator_tracks = COMPARATOR_TRACKS
-    assert sorted(filter(None, comparator_tracks)) == sorted(order("comparator", "comparator_p", "comparator_n", "comparator_p"))
+    assert sorted(filter(None, comparator_tracks)) == sorted(order("comparator", "comparator_n", "comparator_p"))
 
     # stack the rows from the bottom edge (logic NMOS rail) to the top edge (comparator NMOS rail)
     logic_n, logic_p = rows["logic_n"], rows["logic_p"]
@@ -472,33 +471,29 @@ def pixel_cell():
     comparator_n.rail_offset = max(comparator_n.rail_offset, PD_SIZE + 0.55 - TRACK_OFFSET)
     height = comparator_n.y(comparator_n.rail_offset)
 
-    # place rows left to right, each terminal on a stub of its own
+    # place both rows of each tier from the left, each terminal on a stub of its own
+    print("layout: placing the pixel's devices")
     stubs = Stubs()
     strap_x = 0.45
     stubs.add(*stub_span(strap_x, 0.0, height, "VSS"))
     right = 0.0
     for tier, names in tiers.items():
         cursor = {name: strap_x + 0.5 for name in names}
-        waiting = {name: list(rows[name].order) for name in names}
+        waiting = {name: list(rows[name].devices) for name in names}
         while any(waiting.values()):
             name = min((name for name in names if waiting[name]), key=lambda name: cursor[name])
-            item = waiting[name].pop(0)
-            if isinstance(item, float):
-                cursor[name] += item
-            else:
-                cursor[name] = rows[name].place(item, cursor[name], routed, tracks[tier], stubs)
+            cursor[name] = rows[name].place(waiting[name].pop(0), cursor[name], routed, tracks[tier], stubs)
         right = max(right, *cursor.values())
 
     # join nets that have tracks in both channels
-    feeds = {}
     for net in logic_tracks:
         if net in tracks["comparator"]:
             y0, y1 = tracks["logic"][net] - VIA_END, tracks["comparator"][net] + VIA_END
             x = stubs.first_free(strap_x + PITCH, y0, y1, net)
             stubs.add(x, y0, y1, net)
-            feeds[net] = x
             right = max(right, x + 0.5)
 
+    # size the pixel so that the comparator NMOS row clears the PD area
     width = snap(max(right - DEVICE_GAP + EDGE_MARGIN, rows["comparator_n"].extent()[1] + PD_SIZE + 0.4 + EDGE_MARGIN))
     assert rows["comparator_n"].extent()[1] < width - PD_SIZE - 0.4, "comparator NMOS row runs into the PD area"
 
@@ -507,19 +502,23 @@ def pixel_cell():
     pd_x = stubs.first_free(width - PD_SIZE + 0.5, pd_y - VIA_END, height - PD_SIZE, "PD", width - 0.5)
     stubs.add(pd_x, pd_y - VIA_END, height - PD_SIZE, "PD")
 
-    # draw devices, rails, taps, implants and wells
+    # draw the devices
+    print(f"layout: drawing {sum(len(row.devices) for row in rows.values())} device strips")
     for row in rows.values():
         row.draw(cell, routed)
+
+    # draw rails and taps; both PMOS rows share the logic PMOS row's rail
     logic_n.draw_rail(cell, 0, width, 0.3, width, True)
     logic_p.draw_rail(cell, 0, width, 0.3, width, True)
     comparator_n.draw_rail(cell, 0, width - PD_SIZE - 0.3, 0.3, width - PD_SIZE - 0.3, False)
-    # the shared rail's tap belongs to the logic PMOS row; comparator PMOS sources reach the same rail
+
+    # cover the PMOS rows with implant and one well
     for row in (logic_p, comparator_p):
         low, high = row.y(-0.45), row.y(row.width + 0.44)
         rect(cell, PSD, 0.2, low, width, high)
     rect(cell, NWELL, 0, logic_p.y(-0.7), width, comparator_p.y(-0.7))
 
-    # tracks, stubs and their vias
+    # draw tracks, stubs and their vias
     reach = {}
     for tier in tiers:
         for net, y in tracks[tier].items():
@@ -545,7 +544,7 @@ def pixel_cell():
     return cell, width, height, reach, (pd_x, height - PD_SIZE)
 
 
-def bias_diode(top, x_right, y_rail, y_bias_line):
+def bias_diode(top, x_right, y_rail):
     """The comparators' bias diode XMD, left of the side lines, on the pixels' VDDPIX rail height."""
     row = Row("p", ["IBPIX XMD:IBPIX VDDPIX"])
     row.sign, row.edge = 1, y_rail - row.rail_offset
@@ -583,7 +582,8 @@ def cluster(path):
     def place(column, row, x, y):
         return (2 * width - x if column else x), (2 * height - y if row else y)
 
-    # side lines join the pixel rows; power and bias lines sit outermost
+    # join the pixel rows with side lines, power and bias outermost
+    print("layout: joining the four pixels")
     left = ["VDDPIX", "VBP", "RAMP", "TBUS", "VLIFT", "TESTEN", "PXRST", "CMPEN", "REQ_COL_N", "ACK_COL"]
     right = ["REQ_COL_N", "ACK_COL"]
     names = {"VBP": "IBPIX", "REQ_COL_N": "REQ_COL_N{c}", "ACK_COL": "ACK_COL{c}",
@@ -605,7 +605,7 @@ def cluster(path):
             name = names.get(net, net).format(c=column, r=0)
             label(top, name, METAL2_PIN, METAL2_TEXT, x - 0.13, low, x + 0.13, low + 1.0)
 
-    # row nets and ground are named on the first metal at the left edge
+    # name the row nets and ground on the first metal at the left edge
     for row in (0, 1):
         for net in ("REQ_ROW_N", "ACK_ROW", "VSS"):
             if net == "VSS" and row:
@@ -614,15 +614,15 @@ def cluster(path):
             half = 0.18 if net == "VSS" else TRACK_WIDTH / 2
             label(top, names.get(net, net).format(r=row, c=0), METAL1_PIN, METAL1_TEXT, 0, y - half, 0.8, y + half)
 
-    # photodiode nodes end at the edge of their areas
+    # name each diode node where it ends at its PD area
     for (column, row) in placements:
         x, y = place(column, row, *pd)
         low, high = (y, y + 0.4) if row else (y - 0.4, y)
         label(top, f"PD_{column}_{row}", METAL2_PIN, METAL2_TEXT, x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
 
-    # bias diode beside the outermost line, joined to the VDDPIX and IBPIX lines
+    # place the bias diode beside the outermost line and join it to the VDDPIX and IBPIX lines
     vdd_line, bias_line = -len(left) * LINE_PITCH, -(len(left) - 1) * LINE_PITCH
-    x0, x1, track = bias_diode(top, vdd_line - 1.5, reach["VDDPIX"], bias_line)
+    x0, x1, track = bias_diode(top, vdd_line - 1.5, reach["VDDPIX"])
     rect(top, METAL1, x1, reach["VDDPIX"] - 0.18, vdd_line, reach["VDDPIX"] + 0.18)
     rect(top, METAL1, x0, track - TRACK_WIDTH / 2, bias_line + VIA_END, track + TRACK_WIDTH / 2)
     via1(top, bias_line, track)

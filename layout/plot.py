@@ -1,9 +1,9 @@
-# Layout picture generator (writes doc/layout.png)
-# Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/cluster.gds -rd png=doc/layout.png
+# Generator of the layout picture doc/layout.png
 import os
 
 import pya
 
+# take the paths from klayout's -rd options
 gds = globals().get("gds", "build/layout/cluster.gds")
 png = globals().get("png", "doc/layout.png")
 width = int(globals().get("width", "1600"))
