@@ -60,15 +60,19 @@ reason.
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | controller flow, worst slack / route violations | at least 0 ns / 0 | 0.128 / 0 | | |
 
-The model row, the layout and the extracted re-simulation are not built yet.
+The model row is not built yet. The 2x2 cluster is now drawn (`make layout`,
+picture in `doc/layout.png`): `signoff run signoff/cluster.toml` passes with no
+DRC violation, an LVS match and a decision delay of 453.06 ns at slow on the
+extracted cluster (doc/notes/cluster-layout.rst). The table above predates it.
 
 ## Set-up
 
 The project needs the tools installed on this machine: ngspice 45 with the IHP
 SG13G2 kit's OSDI models under `$PDK_ROOT`, Icarus Verilog 13 (the one built
 with libvvp, for ngspice's `d_cosim`), Yosys and the OpenROAD flow scripts under
-`$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib and pytest, and the
-sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from
+`$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
+layout script), KLayout for the layout picture, and the sign-off command
+`signoff`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands on the pending list in `signoff/pending`, with its figure and reason.
 
