@@ -17,7 +17,8 @@ XMGU vbl EN VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMT tail vbl VDDPIX VDDPIX sg13_lv_pmos w=4u l=2u m={mult}
 * a quarter of the tail before CMPEN, so the common source moves only n Vt ln 4 at enable
 XMTK tk VBP VDDPIX VDDPIX sg13_lv_pmos w=1u l=2u m={mult}
-XMTKS tail trkb tk VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
+* as wide as XMTK, so that the two share one strip of active
+XMTKS tail trkb tk VDDPIX sg13_lv_pmos w=1u l=0.13u m={mult}
 
 * boosting transistor
 * switches in a second tail copy once the output starts to fire, so the pair's imbalance grows faster;
@@ -51,17 +52,4 @@ XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 XMOP2 OUT outb VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON2 OUT outb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
-* estimated wire loads, until the cluster is drawn
-* Each copy in an array load scales with mult like its devices.
-CWENB enb VSS {1f*mult}
-CWTRKB trkb VSS {1f*mult}
-CWVBL vbl VSS {2f*mult}
-CWTAIL tail VSS {2f*mult}
-CWTK tk VSS {0.5f*mult}
-CWBST bst VSS {1f*mult}
-CWN1 n1 VSS {1f*mult}
-CWN2 n2 VSS {1.5f*mult}
-CWO2 o2 VSS {1f*mult}
-CWOUTB outb VSS {1f*mult}
-CWOUT OUT VSS {1f*mult}
 .ends comparator

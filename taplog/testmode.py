@@ -58,7 +58,14 @@ def frame_cycles(start, top):
     return 2 * (top + SPAN - start) + 24
 
 
-def deck_text(header, netlist, root, start, cycles):
+def lock_nodes(netlist_text):
+    """Each pixel's lock node, as the schematic or the flat extracted cluster names it."""
+    flat = re.search(r"\bxp00_lq\b", netlist_text, flags=re.I) is not None
+    separator = "_" if flat else "."
+    return [f"v(xtop.xcl.xp{column}{row}{separator}lq)" for column, row in PIXELS]
+
+
+def deck_text(header, netlist, root, start, cycles, locks):
     """A test frame on the whole circuit with every pixel forced through the tester bus."""
     bits = "\n".join(f"VSC{b} sc{b}s 0 {{{(start >> b) & 1}*vdd}}\nRSC{b} sc{b}s sc{b} 1k" for b in range(7))
     stop_us = cycles + 1
@@ -70,7 +77,6 @@ def deck_text(header, netlist, root, start, cycles):
 .include {root}/cells/readout_ctrl.sp
 .include {root}/tb/photodiode.sp
 .include {root}/tb/array_load.sp
-.option klu
 .model readout_ctrl_logic d_cosim (simulation="ivlng" sim_args=["./controller.vvp"] delay=200p)
 
 * supplies
@@ -108,9 +114,9 @@ XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) v(xtop.xcl.xp00.lq) v(xtop.xcl.xp10.lq) v(xtop.xcl.xp01.lq) v(xtop.xcl.xp11.lq)
+save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) {" ".join(locks)}
 * stop once all four pixels have locked after the frame reset, every one of them latched before
-stop when time > 3u when v(xtop.xcl.xp00.lq) > 0.5 when v(xtop.xcl.xp10.lq) > 0.5 when v(xtop.xcl.xp01.lq) > 0.5 when v(xtop.xcl.xp11.lq) > 0.5
+stop when time > 3u {" ".join(f"when {node} > 0.5" for node in locks)}
 tran 100n {stop_us}u 0 1u
 rusage time
 wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus)
@@ -133,7 +139,8 @@ def run_frame(folder, name, header, netlist, root, start, top):
     # ngspice lowercases sim_args, so the compiled controller is linked under a lowercase name
     link.symlink_to(compiled)
     deck = run / "frame.sp"
-    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top)))
+    locks = lock_nodes(pathlib.Path(netlist).read_text())
+    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top), locks))
     print(f"testmode: {name} frame from code {start}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
                             env=ngspice_env())

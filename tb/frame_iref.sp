@@ -76,9 +76,6 @@ CWRR1 rrow1 0 10f
 CWRC0 rcol0 0 10f
 CWRC1 rcol1 0 10f
 
-* KLU factors the whole circuit's matrix in about three quarters of the time of the default solver
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

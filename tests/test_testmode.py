@@ -59,3 +59,13 @@ def test_frame_cycles_cover_the_span():
     print("a frame runs two cycles a code to a few codes past the top, plus the reads")
     assert frame_cycles(68, 81) == 2 * (81 + 6 - 68) + 24
     assert frame_cycles(73, 81) < frame_cycles(68, 81)
+
+
+def test_lock_nodes_follow_the_netlist():
+    print("the schematic's hierarchy gives dotted lock nodes, the flat extraction underscored ones")
+    from taplog.testmode import lock_nodes
+    schematic = ".subckt cluster PD_0_0\nXP00 PD_0_0 RAMP pixel\n.ends cluster\n"
+    extracted = ".subckt cluster PD_0_0\nXM1 xp00_lq xp00_lqb VSS VSS sg13_lv_nmos\n.ends cluster\n"
+    assert lock_nodes(schematic)[0] == "v(xtop.xcl.xp00.lq)"
+    assert lock_nodes(extracted)[3] == "v(xtop.xcl.xp11_lq)"
+    assert len(set(lock_nodes(extracted))) == 4
