@@ -120,8 +120,10 @@ COMPARATOR_N = [
 ]
 # Comparator tracks from the PMOS row up. The high-impedance nodes n1 and o2
 # and the diode node PD have empty slots beside them, and PD runs beside the
-# bias line, because coupling from a switching net slows a decision or kicks PD.
-COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "en", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "cmp_bst",
+# bias line and the static lock lines, because coupling from a switching net
+# slows a decision or kicks PD. The enable line once ran two pitches from PD and
+# put 2 fF on it, which kicked PD by 40 mV at CMPEN.
+COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "cmp_bst",
                      "cmp_tail", "cmp_vbl", "cmp_n2", "", "cmp_n1", "", "cmp_o2"]
 PD_SHIELDS = ["VLIFT", "TBUS"]
 LOGIC_P = [

@@ -4,6 +4,7 @@ import dataclasses
 import numpy as np
 
 CODE_BITS = 7
+CYCLE = 1e-6
 STROBE = "lstb"
 ROW = "lrow"
 COLUMN = "lcol"
@@ -65,8 +66,11 @@ def sample(time, signal, at):
     return np.interp(at, time, signal)
 
 
-def extract_reads(waves, vdd):
-    """Every latch strobe as a read, its address and code sampled mid-pulse."""
+def extract_reads(waves, vdd, cycle=CYCLE):
+    """Every clock cycle of latch strobe as a read, its address and code sampled mid-cycle.
+
+    A burst puts its reads out on consecutive cycles, so one strobe pulse can carry several.
+    """
     needed = [STROBE, ROW, COLUMN] + [f"lc{bit}" for bit in range(CODE_BITS)]
     missing = [name for name in needed if name not in waves]
     if "time" not in waves:
@@ -81,10 +85,12 @@ def extract_reads(waves, vdd):
     for start in rises:
         later = falls[falls > start]
         end = later[0] if len(later) else time[-1]
-        middle = (start + end) / 2
-        bit = lambda name: int(sample(time, waves[name], middle) > threshold)
-        code = sum(bit(f"lc{b}") << b for b in range(CODE_BITS))
-        reads.append(Read(time=float(start), column=bit(COLUMN), row=bit(ROW), code=code))
+        count = max(1, round((end - start) / cycle))
+        for index in range(count):
+            middle = start + (index + 0.5) * (end - start) / count
+            bit = lambda name: int(sample(time, waves[name], middle) > threshold)
+            code = sum(bit(f"lc{b}") << b for b in range(CODE_BITS))
+            reads.append(Read(time=float(start + index * cycle), column=bit(COLUMN), row=bit(ROW), code=code))
     return reads
 
 

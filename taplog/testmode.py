@@ -72,6 +72,10 @@ def deck_text(header, netlist, root, start, cycles, locks):
     return f"""* test frame at a forced level
 .include {header}
 .include {netlist}
+* A test frame's four comparators sit near balance for every code step, which costs about
+* 130 time points a step at reltol 1e-4. At 1e-3 the mismatch-free frame at slow, 0 C read the
+* same four codes (83) in 55% of the CPU, and 80 samples need it.
+.option reltol=1e-3
 .include {STDCELLS}
 .include {root}/cells/taplog.sp
 .include {root}/cells/readout_ctrl.sp
@@ -115,9 +119,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) {" ".join(locks)}
-* stop once all four pixels have locked after the frame reset, every one of them latched before
+* stop once all four pixels have locked after the frame reset
 stop when time > 3u {" ".join(f"when {node} > 0.5" for node in locks)}
 tran 100n {stop_us}u 0 1u
+
+* run three cycles more, so that the read port puts out the last burst
+delete all
+let run_until = time[length(time) - 1] + 3e-6
+stop when time > $&run_until
+resume
 rusage time
 wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus)
 .endc

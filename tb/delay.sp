@@ -66,6 +66,7 @@ alterparam ramp_below = $&below
 alterparam ramp_above = $&above
 reset
 tran 5n 32u 0 20n
+rusage time
 let pd_step = -1
 let t_step = -1
 let t_idle = -1

@@ -67,6 +67,7 @@ save v(pd_0_0) v(ideal_100p) v(vddpix) v(xcl.xp00.fq) v(xcl.xp11.fq)
 echo "kick: CMPEN at 8 us, ramp to the fire of pixels (0,0) and (1,1)"
 stop when v(xcl.xp00.fq) > 0.9 when v(xcl.xp11.fq) > 0.9
 tran 20n 108u 0 20n
+rusage time
 
 * measure fire times at half supply, with a sentinel to catch a failed measure
 let vpix = -1

@@ -64,6 +64,7 @@ set num_threads=1
 save v(pd_0_0) v(pd_1_0) v(pd_0_1) v(pd_1_1) v(ideal_100p) v(ideal_1n) v(vthermal)
 echo "leak: reset to 2 us, hold to 8 us, open circuit to 58 us"
 tran 20n 58u 0 20n
+rusage time
 
 * read the nodes at the end, with a sentinel to catch a failed measure
 let p00 = -1

@@ -40,6 +40,7 @@ XLOAD ramp cmpen rr0 rr1 rc0 rc1 vddload 0 array_load
 set num_threads=1
 save i(vpix) i(vibm) v(xcl.xp00.lq) v(xcl.xp10.lq) v(xcl.xp01.lq) v(xcl.xp11.lq)
 tran 10n 40u 0 20n
+rusage time
 * every pixel must be locked before the current counts
 meas tran lock00 find v(xcl.xp00.lq) at=30u
 meas tran lock10 find v(xcl.xp10.lq) at=30u

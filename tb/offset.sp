@@ -48,6 +48,7 @@ save v(ramp) v(pd_0_0) v(xcl.xp00.fq)
 * stop at pixel (0,0)'s fire, the one that this sample measures
 stop when time > 3u when v(xcl.xp00.fq) > 0.5
 tran 20n 60u 0 20n
+rusage time
 * read the ramp at the fire itself, because a printed time can land past the last point
 meas tran t00 when v(xcl.xp00.fq)=0.5 rise=1
 meas tran r00 find v(ramp) when v(xcl.xp00.fq)=0.5 rise=1

@@ -111,3 +111,26 @@ def test_short_columns_fail(tmp_path):
     path.write_text("time v(lstb) v(lrow)\n0 0 0\n1e-6 1.2\n")
     with pytest.raises(WaveformError):
         load_waveforms(path)
+
+
+def test_burst_strobe_gives_one_read_a_cycle(tmp_path):
+    print("a strobe held for two cycles carries two reads, each with its own address")
+    names = ["time", "v(lstb)", "v(lrow)", "v(lcol)"] + [f"v(lc{b})" for b in range(7)]
+    code = 83
+    bits = [VDD * ((code >> b) & 1) for b in range(7)]
+    rows = [
+        [0.0, 0, 0, 0] + [0] * 7,
+        [20.0e-6, 0, 0, 0] + bits,
+        [20.002e-6, VDD, 0, 0] + bits,
+        [21.0e-6, VDD, 0, 0] + bits,
+        [21.002e-6, VDD, 0, VDD] + bits,
+        [22.0e-6, VDD, 0, VDD] + bits,
+        [22.002e-6, 0, 0, VDD] + bits,
+        [23.0e-6, 0, 0, 0] + [0] * 7,
+    ]
+    path = tmp_path / "burst.dat"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
+    reads = extract_reads(load_waveforms(path), VDD)
+    assert [(r.column, r.row, r.code) for r in reads] == [(0, 0, 83), (1, 0, 83)]
+    assert reads[1].time - reads[0].time == pytest.approx(1e-6)
+    assert len(extract_reads(load_waveforms(path), VDD, cycle=2e-6)) == 1

@@ -44,6 +44,13 @@ figure below is from that bench on the schematic.
      - 6.6 mV
      - 2 LSB
 
+On the first extraction of the drawn cluster the kick at fast was 40.9 mV and
+the row read 4 LSB. The diode node had 2.0 fF to the pixel's enable line,
+which steps from rail to rail at CMPEN and ran two tracks from PD in the
+comparator's channel. With the enable line moved up the channel and the static
+lock lines beside PD, the extracted kick is 14.6 mV, the drag 6.4 mV, and the
+row reads 2 LSB again (``signoff sim signoff/taplog.toml kick --corner fast``).
+
 The trickle halves the kick and stays, at a cost of about 45 nW a pixel at
 typical, because the model carries what is left. Halving the pair moves
 neither figure much, because the node's own capacitance and the diode set most

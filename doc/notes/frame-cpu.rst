@@ -1,0 +1,76 @@
+Whole-circuit CPU
+=================
+
+The frame, frame_between and testmode benches simulate the whole circuit,
+about 750 transistors with the controller in d_cosim. Release one ran its
+frame at reltol 1e-3 with a 20 ns step cap and a clock with 2 ns edges. Both
+shortcuts had a price: the cap forced 25,700 time points, and reltol 1e-3
+stopped the slow frame at a lock and, in one variant, read a code wrong with no
+warning.
+
+Where the time points go
+------------------------
+
+A dump of the time points during the settle phase, where no analog node moves,
+shows that the clock sets the step. Every clock edge is a pair of breakpoints,
+and after each breakpoint ngspice cuts the step to a tenth of the distance to
+the next one and lets it double from there. With 2 ns edges a quiet cycle costs
+about 40 points, with 100 ns edges 20 (10 ns, 20, 40 and 30 across the edge,
+then 8, 16, 32, 64, 128 and 152 ns to the next).
+
+Each change was measured on the first 40 us of the typical frame (the reset
+and 40 settle cycles) at reltol 1e-4, on a machine with other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock and solver
+     - Step cap
+     - Time points
+     - CPU
+   * - 2 ns edges
+     - 20 ns
+     - 3186
+     - 122 s
+   * - 2 ns edges
+     - 1 us
+     - 1679
+     - 80 s
+   * - 10 ns edges
+     - 1 us
+     - 1522
+     - 75 s
+   * - 100 ns edges
+     - 1 us
+     - 1257
+     - 69 s
+   * - 100 ns edges, KLU (dropped, see below)
+     - 1 us
+     - 1233
+     - 44 s
+
+The clock is centred on the same instants as before (rising edges at 0.5 us
+plus whole microseconds), and 100 ns is still a tenth of its period.
+
+What was tried and dropped
+--------------------------
+
+- A digital clock from a ``d_osc`` into the controller removes the clock's
+  breakpoints and cut the settle phase to 222 points. It is not safe: when
+  ngspice rejects a time step after the controller has already taken a clock
+  edge, Icarus can't go back ("time reversal in Icarus Shim VPI"), the
+  controller's output events for that edge are lost, and the typical frame
+  stopped with "timestep too small" 1 us in.
+- KLU cut the CPU of the frame's first 40 us by about a quarter, but in a test
+  frame it held the step near 0.4 ns from the first clock edge on, while no node
+  moved faster than in the plain solver's run, which covered the same 3 us in
+  34 s. It was taken out of every deck.
+- ``bypass`` made no difference.
+
+Codes against the reference
+---------------------------
+
+The reference is the same frame at reltol 1e-4 with a 10 ns step cap. At
+typical, on the circuit before the burst read, it read 39, 67, 94 and 108 in
+74,228 time points and 2497 s of CPU. The candidate with a 1 us cap read the
+same four codes in 33,085 points, about 25 CPU-minutes on the loaded machine.
