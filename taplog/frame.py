@@ -37,9 +37,28 @@ def frame_figures(reads, pixels):
     return figures, counts, codes
 
 
-def frame_line(path, pixels, vdd):
+def parse_window(text):
+    """A time window written as START,END in seconds."""
+    try:
+        start, end = (float(x) for x in text.split(","))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"can't read window {text!r}: expected START,END") from error
+    if end <= start:
+        raise argparse.ArgumentTypeError(f"window {text!r} ends before it starts")
+    return start, end
+
+
+def within(reads, window):
+    """The reads strobed inside a time window, or all of them."""
+    if window is None:
+        return reads
+    start, end = window
+    return [read for read in reads if start <= read.time < end]
+
+
+def frame_line(path, pixels, vdd, window=None):
     """Currents and codes of a frame whose every pixel was read once, to fit a line through."""
-    reads = extract_reads(load_waveforms(path), vdd)
+    reads = within(extract_reads(load_waveforms(path), vdd), window)
     counts, strays = tally(reads, pixels)
     unread = [p for p, n in counts.items() if n != 1]
     if unread or strays:
@@ -54,7 +73,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one frame from its waveform file.")
     parser.add_argument("--data", default="frame.dat")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--window", type=parse_window, help="START,END in seconds: only reads strobed then")
     parser.add_argument("--line-data", help="waveforms of the frame whose codes set the line")
+    parser.add_argument("--line-window", type=parse_window, help="START,END of the line's frame")
     parser.add_argument("--line", nargs="+", default=[], help="COLUMN,ROW=CURRENT of that frame")
     parser.add_argument("pixels", nargs="+", help="COLUMN,ROW=CURRENT")
     args = parser.parse_args(argv)
@@ -65,11 +86,11 @@ def main(argv=None):
     path = args.data if os.path.isabs(args.data) else os.path.join(folder, args.data)
     try:
         pixels = parse_pixels(args.pixels)
-        reads = extract_reads(load_waveforms(path), args.vdd)
+        reads = within(extract_reads(load_waveforms(path), args.vdd), args.window)
         line = None
         if args.line_data:
             line_path = args.line_data if os.path.isabs(args.line_data) else os.path.join(folder, args.line_data)
-            line = frame_line(line_path, parse_pixels(args.line), args.vdd)
+            line = frame_line(line_path, parse_pixels(args.line), args.vdd, args.line_window)
     except (WaveformError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1

@@ -22,9 +22,11 @@ RTB tbs tbus 1k
 VRMP rmps 0 pwl(0 0.388 10u 0.388 58u 0.412)
 RRMP rmps ramp 2k
 
-* frame reset, then test switches, then compare
+* frame reset, then compare
 VPX pxrst 0 pwl(0 {vddpix} 2u {vddpix} 2.01u 0)
-VTE testen 0 {vddpix}
+* test switches closed 1 us into the reset, as the controller does, so that the operating point
+* does not have to solve the tester bus against the diode short
+VTE testen 0 pwl(0 0 1u 0 1.01u {vddpix})
 VCE cmpen 0 pwl(0 0 5u 0 5.01u {vddpix})
 RA0 ackr0 0 1k
 RA1 ackr1 0 1k

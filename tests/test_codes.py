@@ -134,3 +134,18 @@ def test_burst_strobe_gives_one_read_a_cycle(tmp_path):
     assert [(r.column, r.row, r.code) for r in reads] == [(0, 0, 83), (1, 0, 83)]
     assert reads[1].time - reads[0].time == pytest.approx(1e-6)
     assert len(extract_reads(load_waveforms(path), VDD, cycle=2e-6)) == 1
+
+
+def test_window_picks_one_frame_of_two():
+    print("reads are kept by strobe time, and a window that ends first is refused")
+    import argparse
+    from taplog.codes import Read
+    from taplog.frame import parse_window, within
+    reads = [Read(430e-6, 0, 0, 38), Read(513.9e-6, 1, 1, 126), Read(942e-6, 0, 0, 45)]
+    assert within(reads, parse_window("0,514.5e-6")) == reads[:2]
+    assert within(reads, parse_window("514.5e-6,1027e-6")) == reads[2:]
+    assert within(reads, None) == reads
+    with pytest.raises(argparse.ArgumentTypeError):
+        parse_window("5e-4,1e-4")
+    with pytest.raises(argparse.ArgumentTypeError):
+        parse_window("soon")

@@ -29,3 +29,13 @@ output rises before the first-stage node does, and the boost latches that
 state. It was taken out again, and the switched tail copy stays. The test-mode
 samples that stop on the boost's switch are listed in the pending list until a
 boost is found that neither stalls the simulator nor fires at enable.
+
+The stops were not the boost's fault alone. The comparator had no estimated
+wire load on any node and the pixel none on 13 of its nodes, so the switched
+tail copy's floating node and the latch's series nodes held well under a
+femtofarad, and Newton could not follow their snap within the minimum step.
+With every net loaded (0.5 fF a series-stack node, 1 fF a logic net, 2 fF a
+latch node), and then with the extracted cluster's own wiring, no run has
+stopped at a fire: all 40 slow offset samples on the schematic, the frames at
+typical, slow and fast on the extracted cluster, and the test frames. The
+switched tail copy stays.

@@ -10,3 +10,11 @@ Fix: the second-stage NMOS has the mirror's length (1/4 um against 2/4 um) and
 its load 20 nA (0.4u/2u against the 2u/2u diode), so at balance it sinks a little more than the load and the
 output rests low. The cost is a systematic offset of about +1.9 mV at slow,
 common to every pixel, which the offset bench prints with the mismatch.
+
+With the benches fed from the bias block, the mismatch-free offset was 1.9 mV at
+typical and 4.3 mV at fast, and a 4 mV overdrive took 1100 ns at fast. The
+balance ratio of the second stage was 3 there (XM5 sinking about 60 nA at
+balance, with the tail's quarter-current trickle, against XM6's 20 nA). XM6 now
+carries 40 nA (0.8u/2u), which brings the fast offset to 2.3 mV and the delay to
+364 ns on the schematic, at about 6 nW a pixel. The output still rests low with
+equal inputs.
