@@ -27,43 +27,17 @@ comparator off until the next frame.
 A frame is 512 cycles of the 1 MHz clock. PXRST shorts every diode in cycle 0,
 the diodes settle open-circuit until cycle 384, and the ramp then steps through
 its 128 codes with the comparators enabled. A pixel that crosses during code c
-is read with code c. A test frame forces every diode node to the tester bus,
-starts at a code set by the tester and holds the ramp while a request is
-pending, so each pixel latches the code at which it crossed.
+is read with code c. The controller reads a row at a time: it acknowledges the
+lowest requesting row, reads every requesting column of that row at once, and
+samples the request lines on the falling clock edge, half a cycle from every
+acknowledge edge (burst read, `doc/notes/burst-read.rst`). A test frame forces
+every diode node to the tester bus, starts at a code set by the tester and holds
+the ramp while a request is pending, so each pixel latches the code at which it
+crossed.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/taplog.toml` on a clean
-clone (`.ci/run`), simulated on the schematics, since no block is drawn yet.
-"stopped" means that ngspice stopped on "timestep too small" in that run, so the
-row is not measured there. Every miss stands in `signoff/pending` with its
-reason.
-
-| row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
-|---|---|---|---|---|
-| frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 41 / 67 / 95 / 109 | stopped at 443 us | 14 / 42 / 74 / 90 |
-| frame, smallest code step | at least 1 | 14 | stopped | 16 |
-| log slope | at least 9 LSB/decade | 13.6 | stopped | 15.3 |
-| pixel power, averaged over a frame | at most 250 nW | 79.5 | | |
-| comparator offset sigma, 40 samples | at most 5 mV | | 2.11 (39 samples, 1 stopped) | |
-| test mode, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 (47 of 80 samples, 33 stopped) | |
-| decision delay, 4 mV overdrive | at most 500 ns | 137 | 178 | no figure: the bench steps about 0.40 V, the node sits at 0.387 V |
-| locked pixel current (stretch) | at most 200 pA | | | 6805 |
-| ramp settling | at most 0.5 LSB | stopped | 0.124 | 0.231 |
-| ramp buffer phase margin | at least 60 deg | stopped | 71.5 | 63.7 |
-| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | stopped | 0.5980 / 0.0500 | 0.5991 / 0.0504 |
-| ramp excursion at CMPEN | at most 40 mV | stopped | 1.08 | 0.73 |
-| bias start-up, 1 us and 1 ms supply ramps | at most 20 us | met | met | 8.26 (worst) |
-| bias amplifier phase margin | at least 60 deg | met | met | 67.9 (worst) |
-| diode-node leakage shift | at most 0.72 LSB | 0.012 | 0.010 | 0.606 |
-| CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 0 | 3 |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
-| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.128 / 0 | | |
-
-The model row is not built yet. The 2x2 cluster is now drawn (`make layout`,
-picture in `doc/layout.png`): `signoff run signoff/cluster.toml` passes with no
-DRC violation, an LVS match and a decision delay of 453.06 ns at slow on the
-extracted cluster (doc/notes/cluster-layout.rst). The table above predates it.
+RESULTS_TABLE
 
 ## Set-up
 
@@ -99,12 +73,24 @@ make test
 | bias | cells/bias.sp | PMOS beta multiplier with start-up, pnpMPA emitter-base current forced across rppd, IREF and IBPIX |
 | ramp_dac | cells/ramp_dac.sp | 128-tap rppd string, NMOS switch tree, folded-cascode Miller buffer, VLIFT from tap 12 (written by cells/ramp_dac.py) |
 | aer_pullup | cells/aer_pullup.sp | request pull-ups and receivers |
-| readout_ctrl | rtl/readout_ctrl.sv | frame sequencer, ramp counter, fixed-priority arbiter, code latch and readback |
+| readout_ctrl | rtl/readout_ctrl.sv | frame sequencer, ramp counter, fixed-priority burst arbiter, code latch and readback |
 | taplog | cells/taplog.sp | top level, included by benches only |
 
 The sizes in the cells come from the project's gm/ID and gate-delay tables,
 which `make sizing` builds from ngspice sweeps at the three corners into
 `build/sizing/` (python3 -m taplog.sizing).
+
+The cluster is drawn by `layout/cluster.py` (gdstk), which `make layout`
+runs into `build/layout/cluster.gds`. Each pixel is 46.7 um by 32.9 um, the four
+are mirrored about the cluster's centre so that their photodiode areas meet
+there, and each comparator's input pair and mirror are interdigitated with
+dummies. `signoff/cluster.toml` holds it to the kit's DRC deck and to LVS
+against `cells/cluster.sp`, and every bench of `signoff/taplog.toml` simulates
+its C-only extraction in place of the schematic. The drawn cells carry no
+estimated wire loads, because the extraction brings the real ones. The picture
+below is made by `make plot` from the built GDS (generated, `layout/plot.py`).
+
+![cluster layout](doc/layout.png)
 
 ## Ports of the cluster
 
@@ -151,11 +137,16 @@ switches), because each PSP evaluation takes 12 to 19 us here.
 
 ## Limits of the readout
 
-A read takes 4 cycles and a change of row 8 (logic bench), so a 128-wide array
-could read only tens of pixels per ramp. The IP is the 2x2 cluster. Pixels that
-cross together are served in turn and store the code at which their row
-request rose, so equal crossings read equal codes. Four pixels crossing
-together at code 119 lose two reads when CMPEN falls after code 127.
+The controller reads the four pixels of the cluster in at most two bursts, one a
+row. A pixel whose row line falls before the middle of its crossing cycle is
+read one cycle later, otherwise two. Four equal crossings are all read up to
+code 124 (123 at the specification's 500 ns decision delay), and a lone pixel up
+to code 126 (125). Higher codes can't be served, because no request is served
+once CMPEN falls after code 127. 10 uA at 0 C crosses at code 121 at slow, so it
+keeps three codes of margin. A row change costs two cycles. The read port puts
+out one read a cycle from a one-entry queue, which serves the two columns of
+this cluster, so a wider array would need a wider port or a deeper queue. The
+IP is the 2x2 cluster.
 
 ## Repository
 
@@ -163,9 +154,10 @@ together at code 119 lose two reads when CMPEN falls after code 127.
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | readout controller and its co-simulation wrapper |
-| tb/ | ngspice benches, the bench photodiode, the array load and the logic bench |
+| tb/ | ngspice benches, the bench photodiode, the array load, the logic bench and the crossing configuration |
+| layout/ | the cluster's layout script and its picture script |
 | flow/ | OpenROAD flow script and settings for the controller |
-| taplog/ | sizing tables, code extraction, slope fit and the test-mode bench |
+| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench, the crossing runs and the CPU summary |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
