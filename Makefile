@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl test check signoff frame clean
+.PHONY: all sizing rtl test check signoff frame ramp-sigma crossings-periphery clean
 
 all: sizing rtl
 
@@ -33,6 +33,13 @@ test: check signoff
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
 	grep '^frame:' build/signoff/taplog.sim.frame/spec/frame/tt/post.log
+
+ramp-sigma:
+	$(PYTHON) -m taplog.ramp_sigma --corner slow --samples 40 --jobs 2 --out build/ramp_sigma
+
+crossings-periphery:
+	signoff sim tests/crossings/periphery.toml bias dac aer -j 2 --out build/crossings_periphery \
+	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
 
 clean:
 	rm -rf build

@@ -18,4 +18,15 @@ XMI2P RCOL0 REQ_COL_N0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI2N RCOL0 REQ_COL_N0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMI3P RCOL1 REQ_COL_N1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMI3N RCOL1 REQ_COL_N1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* estimated wire loads, until the block is drawn
+* The request lines' own 2.6 mm lies in the array, so only the local stub is here.
+CW_ROW0 REQ_ROW_N0 VSS 5f
+CW_ROW1 REQ_ROW_N1 VSS 5f
+CW_COL0 REQ_COL_N0 VSS 5f
+CW_COL1 REQ_COL_N1 VSS 5f
+CW_RROW0 RROW0 VSS 3f
+CW_RROW1 RROW1 VSS 3f
+CW_RCOL0 RCOL0 VSS 3f
+CW_RCOL1 RCOL1 VSS 3f
 .ends aer_pullup

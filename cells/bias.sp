@@ -11,7 +11,7 @@ xloop IREF IBPIX VDD VSS force force bias_open
 * The PMOS pair keeps its n-well on VDD, so the resistor drop stays close to Vt ln 8 with no slope factor.
 xcore_diode core_gate core_gate VDD VDD sg13_lv_pmos w=20u l=2u m=4            ; deep weak inversion (gm/ID 31, op), 160 um2 of core pair
 xcore_wide wide_drain core_gate core_source VDD sg13_lv_pmos w=20u l=2u m=32   ; 8 times the diode, L 2u holds the drop within 0.2% over corners
-xcore_resistor VDD core_source VSS rppd w=1u l=926.92u                         ; 240 kOhm, trimmed with the other resistor for a flat IREF R at typical
+xcore_resistor VDD core_source VSS rppd w=1u l=927.51u                         ; 240 kOhm, trimmed with the other resistor for a flat IREF R at typical
 xcore_shield ptat_gate shield_gate wide_drain VDD sg13_lv_pmos w=20u l=1u      ; holds the wide drain near the diode's Vsd
 xcore_cascode core_gate cascode_gate sink_drain VSS sg13_lv_nmos w=1u l=4u     ; gm/ID 19 at L 4u, tt table
 xcore_sink sink_drain ptat_gate VSS VSS sg13_lv_nmos w=1u l=60u                ; gm/ID 7, 60 um2 against width and threshold mismatch
@@ -44,9 +44,9 @@ xamp_plus force_gate emitter tail VSS sg13_lv_nmos w=1u l=20u
 xamp_diode load_gate load_gate VDD VDD sg13_lv_pmos w=0.9u l=10u               ; Vsg matches the forcing PMOS, so the pair drains match
 xamp_mirror force_gate load_gate VDD VDD sg13_lv_pmos w=0.9u l=10u
 xcompensation FORCE force_gate cap_cmim w=20u l=20u                            ; 0.6 pF Miller, phase margin 67 to 75 deg
-xforce FORCE force_gate VDD VDD sg13_lv_pmos w=4u l=10u m=2                    ; gm/ID 7, twice the copied current keeps the resistor small
-xforce_resistor FORCE VSS VSS rppd w=0.5u l=591.59u                            ; 304 kOhm, narrow to push its pole above the loop
-xctat_source ctat_gate force_gate VDD VDD sg13_lv_pmos w=4u l=10u              ; half the forced current
+xforce FORCE force_gate VDD VDD sg13_lv_pmos w=4u l=10u m=4                    ; twice the copied current keeps the resistor small, four units keep the pair out of triode at 1.08 V
+xforce_resistor FORCE VSS VSS rppd w=0.5u l=591.97u                            ; 304 kOhm, narrow to push its pole above the loop
+xctat_source ctat_gate force_gate VDD VDD sg13_lv_pmos w=4u l=10u m=2          ; half the forced current
 xctat_cascode ctat_gate cascode_gate ctat_foot VSS sg13_lv_nmos w=1u l=4u m=5
 xctat_diode_1 ctat_foot ctat_gate VSS VSS sg13_lv_nmos w=1u l=60u              ; five separate units, each with its own mismatch draw
 xctat_diode_2 ctat_foot ctat_gate VSS VSS sg13_lv_nmos w=1u l=60u
@@ -70,5 +70,32 @@ xref_ctat_5 ref_foot ctat_gate VSS VSS sg13_lv_nmos w=1u l=60u
 * Take IBPIX from the CTAT side alone. It then rises in the cold, where the slow corner's comparators need it.
 xpix_cascode IBPIX cascode_gate pix_foot VSS sg13_lv_nmos w=0.5u l=4u
 xpix_ctat pix_foot ctat_gate VSS VSS sg13_lv_nmos w=1u l=140u                  ; 100 nA at typical
+
+* estimated wire loads, until the block is drawn
+* Each cap is about 0.1 fF per um of the net's expected route. IREF and IBPIX carry half of the
+* route to the ramp DAC and to the cluster.
+cw_iref IREF VSS 10f
+cw_ibpix IBPIX VSS 10f
+cw_force FORCE VSS 2f
+cw_sense SENSE VSS 2f
+cw_core_gate core_gate VSS 20f
+cw_wide_drain wide_drain VSS 2f
+cw_core_source core_source VSS 5f
+cw_ptat_gate ptat_gate VSS 15f
+cw_shield_gate shield_gate VSS 3f
+cw_cascode_gate cascode_gate VSS 10f
+cw_sink_drain sink_drain VSS 1f
+cw_ptat_foot ptat_foot VSS 1f
+cw_start start VSS 3f
+cw_kick_stack kick_stack VSS 0.5f
+cw_shield_stack shield_stack VSS 0.5f
+cw_emitter emitter VSS 3f
+cw_tail tail VSS 1f
+cw_load_gate load_gate VSS 1.5f
+cw_force_gate force_gate VSS 4f
+cw_ctat_gate ctat_gate VSS 10f
+cw_ctat_foot ctat_foot VSS 2f
+cw_ref_foot ref_foot VSS 2f
+cw_pix_foot pix_foot VSS 0.5f
 
 .ends bias_open

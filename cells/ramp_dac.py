@@ -15,6 +15,10 @@ w("xp0 source0 PGATE VDD VDD sg13_lv_pmos w=16u l=8u")
 w("xp0c PGATE IREF source0 VDD sg13_lv_pmos w=16u l=8u")
 w("* 90 kOhm drops 0.18 V at 2 uA, which holds both mirror devices at Vsd 0.155 V at every corner")
 w("xrc PGATE IREF VSS rppd w=1u l=350u")
+w("")
+w("* estimated wire loads, until the block is drawn")
+w("cw_source0 source0 VSS 1f")
+w("cw_pgate PGATE VSS 5f")
 w(".ends")
 w("")
 w(".subckt ramp_buffer INP INN OUT PGATE CGATE VDD VSS")
@@ -61,6 +65,12 @@ w("* compensation")
 w("* 1.9 pF and 20 kOhm give 72 degrees or more on 1.6 to 4.3 pF of ramp net")
 w("xrz d2 zero VSS rppd w=1u l=78u")
 w("xcc zero OUT cap_cmim w=36u l=36u")
+w("")
+w("* estimated wire loads, until the block is drawn")
+for net, load in [("source2", 1), ("ncascode", 3), ("nbias", 5), ("pbias", 8), ("pcascode", 3),
+                  ("pdiode", 2), ("tail", 2), ("folda", 2), ("foldb", 2), ("d1", 4), ("d2", 4),
+                  ("loada", 1), ("loadb", 1), ("zero", 2), ("INP", 3), ("OUT", 5)]:
+    w(f"cw_{net.lower()} {net} VSS {load:g}f")
 w(".ends")
 w("")
 w(".subckt ramp_dac IREF C0 C1 C2 C3 C4 C5 C6 RAMP VLIFT VDD VSS")
@@ -109,5 +119,24 @@ for j in range(6, -1, -1):
 w("")
 w("* buffer")
 w("xbuf select RAMP RAMP pgate IREF VDD VSS ramp_buffer")
+w("")
+w("* estimated wire loads, until the block is drawn")
+w("* IREF and VLIFT carry half of their routes to the bias block and to the cluster. A code line")
+w("* runs past every switch of its tree level, about 4 um a switch.")
+w("cw_iref IREF VSS 10f")
+w("cw_vlift VLIFT VSS 10f")
+w("cw_source1 source1 VSS 1f")
+w("cw_select select VSS 2f")
+for i in range(128):
+    if i != 12:
+        w(f"cw_tap{i} tap{i} VSS 0.5f")
+for j in range(7):
+    w(f"cw_c{j} C{j} VSS 5f")
+    line = 0.4 * 2 ** j + 2
+    w(f"cw_bar{j} bar{j} VSS {line:g}f")
+    w(f"cw_true{j} true{j} VSS {line:g}f")
+for j in range(6, 0, -1):
+    for i in range(2 ** j):
+        w(f"cw_s{j}_{i} s{j}_{i} VSS 0.5f")
 w(".ends")
 open(sys.argv[1], "w").write("\n".join(out) + "\n")

@@ -69,8 +69,9 @@ First review
      - risks the test-mode row
      - Core pair of at least 30 um2 and strong-inversion mirrors of at least
        20 um2 in the bias and ramp blocks.
-     - The ``testmode`` bench's 40 samples carry bias and ramp mismatch. A
-       ramp-sigma row at code 81 is still open (pending).
+     - The ``testmode`` bench's 40 samples carry bias and ramp mismatch.
+       ``make ramp-sigma`` runs 40 slow samples of bias and DAC together and
+       prints the ramp's sigma at code 81 (``doc/ramp-sigma.rst``).
    * - R7
      - 740 transistors with a full transmission-gate tree and full frames in
        every bench need about 400 CPU-minutes.

@@ -7,9 +7,11 @@ bias reference start-up, loop gain and ramp top
 * IREF loads a W=4u L=4u PMOS diode on VDD (the ramp DAC input) and IBPIX a W=2u L=4u PMOS diode on VDDPIX (the cluster input)
 
 * ramp the supplies in 1 us
-vfast_supply fast_supply 0 pwl(0 0 1u 0 2u {vdd})
+* The DC value powers the start-up copies during the operating point and the sweeps, because a
+* pnpMPA at zero current stalled the supply sweep. The transient still starts from 0 V.
+vfast_supply fast_supply 0 dc {vdd} pwl(0 0 1u 0 2u {vdd})
 rfast_supply fast_supply fast_vdd 10
-vfast_pixel fast_pixel 0 pwl(0 0 1u 0 2u {vddpix})
+vfast_pixel fast_pixel 0 dc {vddpix} pwl(0 0 1u 0 2u {vddpix})
 rfast_pixel fast_pixel fast_vddpix 10
 xfast fast_iref fast_ibpix fast_vdd 0 bias
 vfast_iref fast_dac fast_iref 0
@@ -17,9 +19,9 @@ xfast_dac fast_dac fast_dac fast_vdd fast_vdd sg13_lv_pmos w=4u l=4u
 xfast_pix fast_ibpix fast_ibpix fast_vddpix fast_vddpix sg13_lv_pmos w=2u l=4u
 
 * ramp the supplies in 1 ms
-vslow_supply slow_supply 0 pwl(0 0 1u 0 1.001m {vdd})
+vslow_supply slow_supply 0 dc {vdd} pwl(0 0 1u 0 1.001m {vdd})
 rslow_supply slow_supply slow_vdd 10
-vslow_pixel slow_pixel 0 pwl(0 0 1u 0 1.001m {vddpix})
+vslow_pixel slow_pixel 0 dc {vddpix} pwl(0 0 1u 0 1.001m {vddpix})
 rslow_pixel slow_pixel slow_vddpix 10
 xslow slow_iref slow_ibpix slow_vdd 0 bias
 vslow_iref slow_dac slow_iref 0
@@ -182,6 +184,9 @@ end
 * report the steady currents
 echo "iref_ua = $iref_text"
 echo "ibpix_na = $ibpix_text"
+
+* report the CPU time of this run
+rusage totalcputime
 .endc
 
 .end

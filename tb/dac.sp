@@ -10,15 +10,15 @@ vpix vddpix 0 {vddpix}
 
 * reference current
 * The bench sinks IREF as a flat voltage over an rppd resistor, as the bias block makes it, so the
-* ramp end points see the sheet-resistance corner of the bias block. The 1 pF stands for the bias
-* block's output node and keeps the slow transient from stalling on this high-impedance node.
+* ramp end points see the sheet-resistance corner of the bias block. Each 10 fF is the bias
+* block's half of the IREF route.
 vflat flat 0 0.2
 xrref flat sense 0 rppd w=1u l=389u
 vsense sense 0 0
 fref iref 0 vsense 1
 frefloop irefloop 0 vsense 1
-ciref iref 0 1p
-cirefloop irefloop 0 1p
+ciref iref 0 10f
+cirefloop irefloop 0 10f
 
 * code bits from a counter: 1 ns edges through a standard-cell output resistance
 .param tstart=2u rdrive=3k
@@ -134,13 +134,12 @@ else
 end
 
 * Return the loop-gain copy to a quiet state, because the fired state left from the loop gain
-* stalled the slow transient. Loosen the tolerances for the long transient only; the end-of-cycle
-* errors move by under 0.01 LSB from reltol 2e-3.
+* stalled the slow transient. Keep the deck's reltol of 1e-4 here. At 5e-3 the run stopped as the
+* 64 lit comparators fired (see doc/notes/dac-bench-timestep.rst).
 echo "dac: staircase"
 alter vloopstate dc = 0
 alter vlevel dc = 0.3
 alter vlooppd dc = 0.65
-option reltol=5e-3
 tran 50n 130u 0 200n
 let end_time = time[length(time) - 1]
 if end_time < 129.9e-6
@@ -218,5 +217,8 @@ alter vdd dc = $&vdd_step
 op
 let supply_step_lsb = abs(v(xdut.tap127) - $top_nominal)/4.33e-3
 echo "supply_step_lsb = $&supply_step_lsb"
+
+* report the CPU time of this run
+rusage totalcputime
 .endc
 .end

@@ -18,8 +18,6 @@ A buffer port named PCASC shorted a bias to IREF through an internal net
 ``pcasc``, because SPICE ignores case. The port is now CGATE.
 
 In the sign-off run the dac bench at typical stopped at 61 us with "timestep too
-small" at node ``iref``, while slow and fast ran through. The bench's 128
-comparator loads now carry the pixel comparator with its switched boost, and
-the stop falls in the staircase after the load comparators at 0.3 V fire. Every
-ramp row is pending at typical until the boost is replaced (see
-``comparator-output-dwell.rst``).
+small" at node ``iref``, while slow and fast ran through. The stop came from
+the staircase's loosened tolerance, not from ``iref`` (see
+``dac-bench-timestep.rst``).

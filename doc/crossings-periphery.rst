@@ -1,0 +1,204 @@
+Periphery at the crossings
+==========================
+
+The sign-off corners tie process, supply, temperature and passives together
+(slow is ss, 1.08 V, 0 C with worst-case passives, fast is ff, 1.32 V, 70 C
+with best-case passives). The bias reference, the ramp DAC and the request
+pull-ups are also run at four crossings that those corners never reach:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VDD and VDDPIX
+     - Temperature
+     - res, cap, hbt
+   * - ``ss_high_supply``
+     - ss
+     - 1.32 V
+     - 0 C
+     - wcs
+   * - ``ff_low_supply``
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ``ss_best_passives``
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - ``ff_worst_passives``
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+Running them
+------------
+
+The crossings are corners of ``tests/crossings/periphery.toml``, which
+includes the sign-off configuration and adds nothing else. Run the ``bias``,
+``dac`` and ``aer`` benches at all four with:
+
+.. code-block:: sh
+
+   make crossings-periphery
+
+signoff prints each figure and judges it against the rows of
+``signoff/taplog.toml``. The target is not part of CI and takes about
+10 minutes on two cores.
+
+Results
+-------
+
+Every figure below is from the schematic, in the run of
+``make crossings-periphery`` with the cells as committed, except the ``dac``
+column at ``ss_high_supply``. There the bench stopped in ngspice at 75.00 us,
+on the first step after a code edge, with "timestep too small" named at node
+``iref`` (see ``doc/notes/dac-bench-timestep.rst``). Its figures come from a
+plain ngspice run of the same deck with the staircase's maximum step at
+10 ns, the reference setting of that note. The stop is a miss of the bench,
+not of the block, and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - Figure
+     - Limit
+     - ss_high_supply
+     - ff_low_supply
+     - ss_best_passives
+     - ff_worst_passives
+   * - bias start-up, 1 us ramp (us)
+     - 20
+     - 7.22
+     - 8.41
+     - 7.56
+     - 8.80
+   * - bias amplifier phase margin (deg)
+     - 60
+     - 73.7
+     - 68.6
+     - 72.2
+     - 69.4
+   * - bias amplifier loop gain (dB)
+     -
+     - 52.8
+     - 48.0
+     - 48.8
+     - 50.7
+   * - IREF times 300 kOhm, 0 C to 70 C and 1.08 V to 1.32 V (V)
+     - 0.594 to 0.600
+     - 0.5962 to 0.5970
+     - 0.5965 to 0.5987
+     - 0.5985 to 0.5993
+     - 0.5947 to 0.5961
+   * - IREF times R, 10% supply step (%)
+     - 0.36
+     - 0.044
+     - 0.033
+     - 0.038
+     - 0.038
+   * - IBPIX (nA)
+     -
+     - 101.3
+     - 93.4
+     - 123.4
+     - 76.2
+   * - ramp settling (LSB)
+     - 0.5
+     - 0.049
+     - 0.090
+     - 0.037
+     - 0.260
+   * - ramp buffer phase margin (deg)
+     - 60
+     - 70.8
+     - 64.5
+     - 64.1
+     - 69.9
+   * - ramp top (V)
+     - 0.594 to 0.600
+     - 0.59805
+     - 0.59801
+     - 0.59976
+     - 0.59759
+   * - ramp bottom (V)
+     - 0.040 to 0.060
+     - 0.04988
+     - 0.04985
+     - 0.05005
+     - 0.05056
+   * - ramp top, 10% supply step (LSB)
+     - 0.5
+     - 0.028
+     - 0.148
+     - 0.040
+     - 0.249
+   * - ramp excursion at CMPEN (mV)
+     - 40
+     - 1.79
+     - 0.74
+     - 1.45
+     - 0.74
+   * - request fall at the receiver (ns)
+     - 100
+     - 5.7
+     - 5.9
+     - 10.4
+     - 4.2
+   * - request rise at the receiver (ns)
+     - 300
+     - 68.2
+     - 82.9
+     - 103.9
+     - 63.4
+   * - request line idle level (V)
+     -
+     - 1.320
+     - 1.076
+     - 1.080
+     - 1.316
+
+Every row is met at every crossing. The first run at ``ss_best_passives``
+missed the bias supply row (0.380%), because the bias amplifier's input pair
+ran out of drain headroom at 1.08 V. The forcing PMOS was widened, and
+``doc/notes/bias-amplifier-headroom.rst`` has the figures before and after.
+That change then stalled the bias bench's supply sweep at ``ss_high_supply``,
+which ``doc/notes/bias-bench-sweep-stall.rst`` describes.
+
+The ramp top at ``ss_best_passives`` (0.59976 V) lies 0.24 mV under its upper
+limit. The bias block's own figure there is 0.5993 V at most, so the two
+blocks' errors can add to within 1 mV of 0.600 V.
+
+CPU time
+--------
+
+CPU seconds of each run, as ngspice reports it at the end of the log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_high_supply
+     - ff_low_supply
+     - ss_best_passives
+     - ff_worst_passives
+   * - bias
+     - 24.5
+     - 19.8
+     - 15.8
+     - 19.7
+   * - dac
+     - 526 (10 ns step)
+     - 245
+     - 254
+     - 261
+   * - aer
+     - 2.8
+     - 3.4
+     - 3.6
+     - 3.5
