@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test check signoff frame crossings clean
+.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
 
 all: sizing rtl layout
 
@@ -44,6 +44,13 @@ frame: all
 
 crossings: all
 	$(PYTHON) -m taplog.crossings --out build/crossings --doc doc/crossings.rst
+
+ramp-sigma:
+	$(PYTHON) -m taplog.ramp_sigma --corner slow --samples 40 --jobs 2 --out build/ramp_sigma
+
+crossings-periphery:
+	signoff sim tests/crossings/periphery.toml bias dac aer -j 2 --out build/crossings_periphery \
+	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
 
 clean:
 	rm -rf build
