@@ -63,6 +63,15 @@ configuration in `signoff/`):
 make test
 ```
 
+Three longer runs stay outside CI. Each writes its results into `doc/`,
+failures included:
+
+| target | what it runs | results |
+|---|---|---|
+| `make crossings` | the delay bench at eight corner crossings, and whole-circuit frames at slow with unequal supplies, with IREF scaled by 0.99 and with four 10 uA pixels (`tb/crossings.toml`) | `doc/crossings.rst` |
+| `make crossings-periphery` | the bias, dac and aer benches at four process, supply and passive crossings | `doc/crossings-periphery.rst` |
+| `make ramp-sigma` | 40 bias and ramp DAC mismatch samples at slow, the ramp's sigma at code 81 | `doc/ramp-sigma.rst` |
+
 ## Blocks
 
 | block | file | contents |
