@@ -38,7 +38,7 @@ ramp-sigma:
 	$(PYTHON) -m taplog.ramp_sigma --corner slow --samples 40 --jobs 2 --out build/ramp_sigma
 
 crossings-periphery:
-	signoff sim tests/crossings/periphery.toml bias dac aer -j 2 --out build/crossings_periphery \
+	signoff sim tests/cases/periphery-crossings.toml bias dac aer -j 2 --out build/crossings_periphery \
 	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
 
 clean:

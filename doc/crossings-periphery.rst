@@ -38,7 +38,7 @@ pull-ups are also run at four crossings that those corners never reach:
 Running them
 ------------
 
-The crossings are corners of ``tests/crossings/periphery.toml``, which
+The crossings are corners of ``tests/cases/periphery-crossings.toml``, which
 includes the sign-off configuration and adds nothing else. Run the ``bias``,
 ``dac`` and ``aer`` benches at all four with:
 

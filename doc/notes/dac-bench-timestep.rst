@@ -128,6 +128,7 @@ reltol 1e-4 with a 10 ns maximum step (typical, schematic):
      - 5.1 min
      - 2.9 min
 
-The bench's own step moves no figure by more than 0.001 LSB. Reltol 1e-3 was
+The reltol 1e-3 run still had 1 pF on ``iref``. The bench's own step moves no
+figure by more than 0.001 LSB. Reltol 1e-3 was
 not kept, because it moves the CMPEN excursion by 4% and because the whole
 circuit stopped at that tolerance in earlier runs.
