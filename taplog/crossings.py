@@ -37,7 +37,11 @@ def printed_lines(out):
         raise FileNotFoundError(f"{log_path} is missing, so the run's printed figures are unknown")
     log = log_path.read_text().splitlines()
     benches = ("delay ", "frame ", "frame_iref ", "frame_bright ", "bias ", "dac ")
-    return [line for line in log if line.startswith(benches) or line.startswith("row ")]
+    lines = [line for line in log if line.startswith(benches) or line.startswith("row ")]
+    for post in sorted(out.glob("spec/*/*/post.log")):
+        where = f"{post.parent.parent.name} {post.parent.name}"
+        lines += [f"{where}: {line}" for line in post.read_text().splitlines() if line.startswith("frame: read")]
+    return lines
 
 
 def write_doc(doc, values, lines, benches, status):
@@ -51,10 +55,10 @@ def write_doc(doc, values, lines, benches, status):
     if status != 0:
         text += [f"The run exited with status {status}, so some figures below may be missing.", ""]
     text += [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Corner", "     - Value",
-             "     - Unit", "     - Netlist"]
+             "     - Unit"]
     for row in values:
         text += [f"   * - {row['row']}", f"     - {row['where']}", f"     - {row['value'] or 'not measured'}",
-                 f"     - {row['unit']}", f"     - {row['netlist']}"]
+                 f"     - {row['unit']}"]
     text += ["", "Every figure as the benches printed it:", "", "::", ""]
     text += ["   " + line for line in lines]
     doc.write_text("\n".join(text) + "\n")
