@@ -51,17 +51,20 @@ First review
      - blocks frame and delay rows at a supply crossing
      - The bias block sinks IBPIX from a PMOS diode on VDDPIX inside the
        cluster.
-     - Still open: the crossing runs at unequal supplies have not been run
-       (pending).
+     - The delay bench at (VDD, VDDPIX) of (1.32, 1.08) and (1.08, 1.32) V,
+       at slow and at fast, on the extracted cluster (``doc/crossings.rst``):
+       265 and 275 ns at slow, 503 and 535 ns at fast, so the fast cases miss
+       the 500 ns row and stand in the pending list. The frame at slow with
+       unequal supplies is in the same page.
    * - R5
      - Slow, 0 C, 10 uA crosses at code 119. With the ramp top 2.5% low and a
        latency of 4, it is lost when CMPEN falls.
      - risks frame rows at slow
      - One flip-flop per request, latency at most 3, the crossing code is
        stored; ramp top within 1% low.
-     - Logic bench case with requests in cycles 508 to 511. The frame bench at
-       slow stops in ngspice before its reads (pending), and the run with IREF
-       scaled by 0.99 is still open (pending).
+     - Logic bench cases with crossings up to code 127. The frame bench at
+       slow on the extracted cluster reads 10 uA at code 121, in CI. The frame
+       at slow with IREF scaled by 0.99 runs outside CI (``doc/crossings.rst``).
    * - R6
      - 1% of IREF error moves every pixel 0.92 LSB. A small bias core and
        copy mirrors give about 2% sigma, so half of all 40-run sets fail the
@@ -71,7 +74,8 @@ First review
        20 um2 in the bias and ramp blocks.
      - The ``testmode`` bench's 40 samples carry bias and ramp mismatch.
        ``make ramp-sigma`` runs 40 slow samples of bias and DAC together and
-       prints the ramp's sigma at code 81 (``doc/ramp-sigma.rst``).
+       prints the ramp's sigma at code 81 (``doc/ramp-sigma.rst``): 3.10 mV
+       against the 4 mV budget, worst sample 1.46 LSB.
    * - R7
      - 740 transistors with a full transmission-gate tree and full frames in
        every bench need about 400 CPU-minutes.
@@ -256,7 +260,8 @@ each. Figures come from ``signoff sim`` runs of the schematic.
      - Logic bench: four equal crossings at every code from 100 to 127 (all
        read up to 124, or 123 at a 500 ns decision delay), two pixels of one
        row one code apart. The whole-circuit frame at slow with four 10 uA
-       pixels, run outside CI (``doc/crossings.rst``).
+       pixels on the extracted cluster, run outside CI, reads all four once
+       at code 121, latched in cycles 507 to 510 (``doc/crossings.rst``).
 
 Reading review of the burst read
 --------------------------------
