@@ -161,7 +161,7 @@ Second review
        early trip to the start code, so it can pass with any early shift.
      - test-mode row can pass falsely
      - The bench first runs the mismatch-free frame, starts the measured frame
-       eight codes below its lowest code, and fails if any pixel reads at the
+       four codes below its lowest code (eight in release one), and fails if any pixel reads at the
        start code.
      - ``taplog/testmode.py`` and its tests.
    * - 3

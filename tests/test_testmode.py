@@ -24,9 +24,10 @@ def test_nominal_header_drops_mismatch_only():
 
 
 def test_start_code_below_lowest():
-    print("the measured frame starts eight codes below the lowest mismatch-free code")
-    assert start_code({(0, 0): 81, (1, 0): 79, (0, 1): 83, (1, 1): 80}) == 71
-    assert start_code({(0, 0): 79, (1, 0): 81}) == 71
+    print("the measured frame starts four codes below the lowest mismatch-free code, or as asked")
+    assert start_code({(0, 0): 81, (1, 0): 79, (0, 1): 83, (1, 1): 80}) == 75
+    assert start_code({(0, 0): 81, (1, 0): 79, (0, 1): 83, (1, 1): 80}, margin=8) == 71
+    assert start_code({(0, 0): 79, (1, 0): 81}) == 75
     assert start_code({(0, 0): 3}) == 0
     with pytest.raises(ForcedFrameError):
         start_code({})
