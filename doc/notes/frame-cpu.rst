@@ -74,3 +74,32 @@ The reference is the same frame at reltol 1e-4 with a 10 ns step cap. At
 typical, on the circuit before the burst read, it read 39, 67, 94 and 108 in
 74,228 time points and 2497 s of CPU. The candidate with a 1 us cap read the
 same four codes in 33,085 points, about 25 CPU-minutes on the loaded machine.
+
+The circuit as released
+-----------------------
+
+With the burst read, the extracted cluster and the final sizes, the frame ran
+through at every corner at reltol 1e-4 with the 1 us cap and 100 ns clock
+edges, with no stop: 40, 67, 95 and 109 at typical, 58, 83, 108 and 121 at
+slow, and 15, 42, 74 and 90 at fast. The slow codes equal those of the
+reference run of the release-one review (reltol 1e-4, 10 ns cap). Each frame
+took 26,900 to 27,700 time points and 1700 to 1830 s of analysis time on a
+machine running other simulations beside it (``signoff sim``, one corner a run).
+
+Test frames
+-----------
+
+A test frame spends about 130 time points on every code step at reltol 1e-4,
+because its four comparators sit near balance through the approach, and a
+whole sample (the mismatch-free frame and the sample's own) took about 6 CPU
+minutes. At reltol 1e-3, release one's setting for test frames, the
+mismatch-free frame at slow, 0 C read the same four codes (83) in 1818 time
+points against 3326, and both mismatch samples that were run both ways read
+the same codes (83, 83, 83, 84 and 82, 83, 83, 83). The test frames keep
+reltol 1e-3. They start three codes closer to the crossing than in release one
+and the measured frame four codes below the mismatch-free code instead of
+eight, which trims about a third of a sample's CPU.
+
+The whole CI run stays well over the 30 minutes planned: the 80 test-mode
+samples of the whole circuit are about two thirds of its CPU. That figure is
+listed in the pending list.
