@@ -37,6 +37,20 @@ def frame_figures(reads, pixels):
     return figures, counts, codes
 
 
+def between_figures(reads, pixels, between_reads, between_pixels):
+    """Wrong reads of a second frame and its distance from the line through the first frame's codes."""
+    counts, strays = tally(between_reads, between_pixels)
+    values = {"between_wrong_reads": sum(1 for n in counts.values() if n != 1) + strays}
+    codes = codes_by_pixel(between_reads)
+    first_counts, first_strays = tally(reads, pixels)
+    first_codes = codes_by_pixel(reads)
+    if all(n == 1 for n in counts.values()) and all(n == 1 for n in first_counts.values()) and not first_strays:
+        values["between_line_distance_lsb"] = line_distance(
+            [pixels[p] for p in pixels], [first_codes[p] for p in pixels],
+            [between_pixels[p] for p in between_pixels], [codes[p] for p in between_pixels])
+    return between_reads, counts, codes, values
+
+
 def parse_window(text):
     """A time window written as START,END in seconds."""
     try:
@@ -56,50 +70,39 @@ def within(reads, window):
     return [read for read in reads if start <= read.time < end]
 
 
-def frame_line(path, pixels, vdd, window=None):
-    """Currents and codes of a frame whose every pixel was read once, to fit a line through."""
-    reads = within(extract_reads(load_waveforms(path), vdd), window)
-    counts, strays = tally(reads, pixels)
-    unread = [p for p, n in counts.items() if n != 1]
-    if unread or strays:
-        raise ValueError(f"the line's frame read pixels {unread} other than once, with {strays} stray reads")
-    codes = codes_by_pixel(reads)
-    for pixel, current in sorted(pixels.items(), key=lambda item: item[1]):
-        print(f"frame: line frame pixel {pixel} at {current:.3g} A, code {codes[pixel]}")
-    return [pixels[p] for p in pixels], [codes[p] for p in pixels]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one frame from its waveform file.")
     parser.add_argument("--data", default="frame.dat")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
     parser.add_argument("--window", type=parse_window, help="START,END in seconds: only reads strobed then")
-    parser.add_argument("--line-data", help="waveforms of the frame whose codes set the line")
-    parser.add_argument("--line-window", type=parse_window, help="START,END of the line's frame")
-    parser.add_argument("--line", nargs="+", default=[], help="COLUMN,ROW=CURRENT of that frame")
+    parser.add_argument("--between-window", type=parse_window,
+                        help="START,END of a second frame, judged against the line of the first")
+    parser.add_argument("--between", nargs="+", default=[], help="COLUMN,ROW=CURRENT of the second frame")
     parser.add_argument("pixels", nargs="+", help="COLUMN,ROW=CURRENT")
     args = parser.parse_args(argv)
-    if bool(args.line_data) != bool(args.line):
-        parser.error("--line-data and --line go together")
+    if bool(args.between_window) != bool(args.between):
+        parser.error("--between-window and --between go together")
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.data if os.path.isabs(args.data) else os.path.join(folder, args.data)
     try:
         pixels = parse_pixels(args.pixels)
         reads = within(extract_reads(load_waveforms(path), args.vdd), args.window)
-        line = None
-        if args.line_data:
-            line_path = args.line_data if os.path.isabs(args.line_data) else os.path.join(folder, args.line_data)
-            line = frame_line(line_path, parse_pixels(args.line), args.vdd, args.line_window)
     except (WaveformError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
 
+    between = None
+    if args.between:
+        try:
+            between_pixels = parse_pixels(args.between)
+            between_reads = within(extract_reads(load_waveforms(path), args.vdd), args.between_window)
+        except (WaveformError, ValueError) as error:
+            print(f"frame: {error}", file=sys.stderr)
+            return 1
+        between = between_figures(reads, pixels, between_reads, between_pixels)
+
     figures, counts, codes = frame_figures(reads, pixels)
-    if line is not None and "min_code_step" in figures:
-        line_currents, line_codes = line
-        figures["line_distance_lsb"] = line_distance(line_currents, line_codes,
-                                                     [pixels[p] for p in pixels], [codes[p] for p in pixels])
     for read in reads:
         print(f"frame: read pixel ({read.column},{read.row}) code {read.code} at {read.time * 1e6:.2f} us")
     for pixel, current in sorted(pixels.items(), key=lambda item: item[1]):
@@ -109,6 +112,13 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if "min_code_step" not in figures:
         print("frame: a pixel was not read exactly once, so code order and slope are not measured")
+    if between is not None:
+        between_reads_found, between_counts, between_codes, between_values = between
+        for read in between_reads_found:
+            print(f"frame: second frame read pixel ({read.column},{read.row}) code {read.code} "
+                  f"at {read.time * 1e6:.2f} us")
+        for name, value in between_values.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -149,3 +149,20 @@ def test_window_picks_one_frame_of_two():
         parse_window("5e-4,1e-4")
     with pytest.raises(argparse.ArgumentTypeError):
         parse_window("soon")
+
+
+def test_second_frame_against_the_first_line():
+    print("a second frame on the first frame's line reads 0 wrong, a missing pixel gives no distance")
+    from taplog.codes import Read
+    from taplog.frame import between_figures
+    first = [Read(430e-6, 0, 0, 40), Read(455e-6, 1, 0, 68), Read(482e-6, 0, 1, 96), Read(496e-6, 1, 1, 110)]
+    pixels = {(0, 0): 1e-10, (1, 0): 1e-8, (0, 1): 1e-6, (1, 1): 1e-5}
+    between = {(0, 0): 1e-9, (1, 0): 1e-7}
+    on_line = [Read(950e-6, 0, 0, 54), Read(960e-6, 1, 0, 82)]
+    values = between_figures(first, pixels, on_line, between)[3]
+    assert values["between_wrong_reads"] == 0
+    assert values["between_line_distance_lsb"] == pytest.approx(0.0, abs=1e-9)
+    off_line = [Read(950e-6, 0, 0, 54), Read(960e-6, 1, 0, 85)]
+    assert between_figures(first, pixels, off_line, between)[3]["between_line_distance_lsb"] == pytest.approx(3.0)
+    missing = between_figures(first, pixels, on_line[:1], between)[3]
+    assert missing["between_wrong_reads"] == 1 and "between_line_distance_lsb" not in missing
