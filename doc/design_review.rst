@@ -199,8 +199,8 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        latch node, 4 to 15 fF a shared or inter-block wire), until the
        extraction replaces them.
      - Project rows ``frame_between_reads`` and ``frame_between_line``: the
-       frame at those four currents after the main frame, each read once and
-       within 2 LSB of the main frame's line. The 40 slow offset samples all
+       frame bench's second frame at those four currents, each read once and
+       within 2 LSB of the line through its first frame's codes. The 40 slow offset samples all
        run (1.82 mV sigma).
    * - R15
      - The slow frame stopped at the 100 pA pixel's lock at reltol 1e-3, and a

@@ -1,7 +1,7 @@
 Whole-circuit CPU
 =================
 
-The frame, frame_between and testmode benches simulate the whole circuit,
+The frame and testmode benches simulate the whole circuit,
 about 750 transistors with the controller in d_cosim. Release one ran its
 frame at reltol 1e-3 with a 20 ns step cap and a clock with 2 ns edges. Both
 shortcuts had a price: the cap forced 25,700 time points, and reltol 1e-3
