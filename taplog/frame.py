@@ -87,19 +87,15 @@ def main(argv=None):
     path = args.data if os.path.isabs(args.data) else os.path.join(folder, args.data)
     try:
         pixels = parse_pixels(args.pixels)
-        reads = within(extract_reads(load_waveforms(path), args.vdd), args.window)
+        between_pixels = parse_pixels(args.between)
+        all_reads = extract_reads(load_waveforms(path), args.vdd)
     except (WaveformError, ValueError) as error:
         print(f"frame: {error}", file=sys.stderr)
         return 1
-
+    reads = within(all_reads, args.window)
     between = None
     if args.between:
-        try:
-            between_pixels = parse_pixels(args.between)
-            between_reads = within(extract_reads(load_waveforms(path), args.vdd), args.between_window)
-        except (WaveformError, ValueError) as error:
-            print(f"frame: {error}", file=sys.stderr)
-            return 1
+        between_reads = within(all_reads, args.between_window)
         between = between_figures(reads, pixels, between_reads, between_pixels)
 
     figures, counts, codes = frame_figures(reads, pixels)
