@@ -98,7 +98,8 @@ points against 3326, and both mismatch samples that were run both ways read
 the same codes (83, 83, 83, 84 and 82, 83, 83, 83). The test frames keep
 reltol 1e-3. They start three codes closer to the crossing than in release one
 and the measured frame four codes below the mismatch-free code instead of
-eight, which trims about a third of a sample's CPU.
+eight. In the CI runs on 8 cores a sample took 380 s of analysis time before
+that and 297 s after (the mismatch-free frame 125 s, the sample's own 173 s).
 
 The whole CI run stays well over the 30 minutes planned: the 80 test-mode
 samples of the whole circuit are about two thirds of its CPU. That figure is
