@@ -37,7 +37,44 @@ crossed.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/taplog.toml` of this
+commit on a clean clone (`.ci/run`). The cluster is the C-only extraction of
+the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
+and the comparators that stand for the rest of the array are schematics with
+estimated wire loads. A miss stands in `signoff/pending` with its reason.
+
+| row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
+|---|---|---|---|---|
+| frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 40 / 67 / 95 / 109 | 57 / 83 / 108 / 121 | 12 / 42 / 74 / 90 |
+| frame, smallest code step | at least 1 | 14 | 13 | 16 |
+| log slope | at least 9 LSB/decade | 13.8 | 12.8 | 15.6 |
+| second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 0 wrong reads, 0.67 LSB | | |
+| pixel power, averaged over a frame | at most 250 nW | 139.1 nW | | |
+| comparator offset sigma, 40 samples | at most 5 mV | | 1.38 mV (38 of 40 ran) | |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 LSB (78 of 80 ran, 2 stopped) | |
+| decision delay, 4 mV overdrive | at most 500 ns | 283 | 264 | 535 (missed) |
+| locked pixel current (stretch) | at most 200 pA | | | 8472 pA |
+| diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.64 |
+| CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 0 | 2 (missed) |
+| ramp settling | at most 0.5 LSB | 0.055 * | 0.042 * | 0.214 * |
+| ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.2 |
+| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0499 * | 0.5980 / 0.0500 * | 0.5991 / 0.0504 * |
+| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 1.35 * | 0.029 / 1.45 * | 0.219 / 0.74 * |
+| bias start-up / amplifier phase margin | at most 20 us / at least 60 deg | 0.00 / 70.5 | 0.00 / 73.9 | 0.00 / 68.4 |
+| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 74.4 | 10.4 / 102.8 | 4.2 / 62.6 |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0.0 / 0.0 | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 * | | |
+
+The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
+own: zero errors in the kit's KLayout DRC deck, an LVS match of 301 devices
+and 21 ports, 6994 um2, and a decision delay of 264 ns at slow on the
+extraction. Its planted fault (a missing via on each diode node) fails LVS.
+
+Rows marked * had not finished in that run when this page was written. Their
+figures come from the periphery's own `signoff sim` runs on the schematics of
+this release (`doc/periphery-corners.rst`) and from the controller's flow run
+(`doc/notes/burst-read.rst`); the CI log of this commit prints them. The
+real-number model and its row are release three and are not built yet.
 
 ## Set-up
 
@@ -128,21 +165,30 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 
 ## CPU time
 
-The figures were read from `signoff sim` runs while the benches were written,
-on this 8-core machine with other runs beside them, so they are upper bounds.
-The whole CI run took about 60 minutes, 57 of them in the spec check.
+`.ci/run` ends by printing each bench's analysis time from the run's own ngspice
+logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
+and sign-off runs one simulation a core, so these are close to CPU time. The
+figures below are from the clean-clone run of this commit on this 8-core
+machine, read before it had finished (dac, bias, aer, logic and flow were still
+running after about 80 minutes).
 
-| bench | CPU per run |
-|---|---|
-| frame (514 us of the whole circuit) | about 30 min at reltol 1e-4, the CI decks run at 1e-3 |
-| testmode (two test frames of the whole circuit, one sample) | 2 to 5 min, 80 runs |
-| offset (cluster to its fire, one sample) | about 30 s, 40 runs |
-| dac | about 105 s a corner |
-| bias, delay, leak, kick, locked | 15 to 45 s a corner |
-| logic, flow | 8 s and about 4 min |
+| bench | simulations | total, CPU-minutes | longest simulation, minutes |
+|---|---|---|---|
+| testmode | 160 (80 samples) | 363 | 4.4 |
+| frame (two frames of 514 us) | 3 | 165 | 62.6 |
+| offset | 40 | 40 | 1.4 |
+| kick | 3 | 2.6 | 1.1 |
+| leak | 3 | 2.5 | 0.9 |
+| delay | 3 | 2.3 | 0.8 |
+| locked | 1 | 0.9 | 0.9 |
 
-The ramp DAC costs more than half of every whole-circuit step (its 254 tree
-switches), because each PSP evaluation takes 12 to 19 us here.
+The test-mode bench dominates: each of its 80 samples simulates two test frames
+of the whole circuit, and each code step of a test frame costs about a hundred
+time points while four comparators sit near balance. The frame bench runs two
+frames of 514 us back to back. `doc/notes/frame-cpu.rst` gives what was
+measured and tried on the way. The 30 minutes planned for CI are not met, and
+a 2-core machine would not finish within CI's time. This stands in the pending
+list.
 
 ## Limits of the readout
 
