@@ -60,7 +60,7 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.2 |
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0499 * | 0.5980 / 0.0500 * | 0.5991 / 0.0504 * |
 | ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 1.35 * | 0.029 / 1.45 * | 0.219 / 0.74 * |
-| bias start-up / amplifier phase margin | at most 20 us / at least 60 deg | 0.00 / 70.5 | 0.00 / 73.9 | 0.00 / 68.4 |
+| bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
 | request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 74.4 | 10.4 / 102.8 | 4.2 / 62.6 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0.0 / 0.0 | | |
 | controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 * | | |
