@@ -56,25 +56,24 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | locked pixel current (stretch) | at most 200 pA | | | 8472 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.64 |
 | CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 0 | 2 (missed) |
-| ramp settling | at most 0.5 LSB | 0.055 * | 0.042 * | 0.214 * |
+| ramp settling | at most 0.5 LSB | 0.035 | 0.020 | 0.229 |
 | ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.2 |
-| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0499 * | 0.5980 / 0.0500 * | 0.5991 / 0.0504 * |
-| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 1.35 * | 0.029 / 1.45 * | 0.219 / 0.74 * |
+| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0502 | 0.5991 / 0.0505 |
+| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 8.58 | 0.029 / 8.68 | 0.219 / 4.16 |
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
 | request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 74.4 | 10.4 / 102.8 | 4.2 / 62.6 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0.0 / 0.0 | | |
-| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 * | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 | | |
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
 own: zero errors in the kit's KLayout DRC deck, an LVS match of 301 devices
 and 21 ports, 6994 um2, and a decision delay of 264 ns at slow on the
 extraction. Its planted fault (a missing via on each diode node) fails LVS.
 
-Rows marked * had not finished in that run when this page was written. Their
-figures come from the periphery's own `signoff sim` runs on the schematics of
-this release (`doc/periphery-corners.rst`) and from the controller's flow run
-(`doc/notes/burst-read.rst`); the CI log of this commit prints them. The
-real-number model and its row are release three and are not built yet.
+That run ended with SIGNOFF FAIL only because the two test-mode samples that
+stop were not yet on the pending list; they are now. The cluster's
+configuration ended with SIGNOFF PASS. The real-number model and its row are
+release three and are not built yet.
 
 ## Set-up
 
@@ -168,9 +167,10 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of this commit on this 8-core
-machine, read before it had finished (dac, bias, aer, logic and flow were still
-running after about 80 minutes).
+figures below are from the clean-clone run of this release on this 8-core
+machine, which took 79 minutes in all (582 CPU-minutes). The dac, bias and aer
+decks print no analysis time (the periphery's own runs measured about 300 s,
+17 s and 3 s a corner), and the logic bench and the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
