@@ -37,8 +37,10 @@ crossed.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/taplog.toml` of this
-commit on a clean clone (`.ci/run`). The cluster is the C-only extraction of
+Every figure below comes from one `signoff run signoff/taplog.toml` on a clean
+clone (`.ci/run`) of the commit that last changed a circuit or bench. The
+commits after it change documents, the pending list, and the frame post
+script's reading of its file, which prints the same figures. The cluster is the C-only extraction of
 the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
 and the comparators that stand for the rest of the array are schematics with
 estimated wire loads. A miss stands in `signoff/pending` with its reason.
