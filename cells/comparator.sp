@@ -27,7 +27,7 @@ XMBC bst vbl VDDPIX VDDPIX sg13_lv_pmos w=4u l=2u m={mult}
 XMB tail outb bst VDDPIX sg13_lv_pmos w=0.3u l=0.13u m={mult}
 
 * input pair, n-well on VDDPIX
-* 12.5 nA/um at L 1u is gm/ID 30 to 33 (tt, slow tables), Vsg 0.35 V at slow leaves the tail 0.1 V at 0.60 V in
+* about 15 nA/um at L 1u (250 nA of tail with the trickle) is gm/ID 30 to 33 (tt, slow tables), Vsg 0.35 V at slow leaves the tail 0.1 V at 0.60 V in
 * WL 8 um2 gives 1.1 mV sigma for the pair
 XM1 n1 RAMP tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
 XM2 n2 PD tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
