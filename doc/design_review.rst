@@ -200,8 +200,10 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        extraction replaces them.
      - Project rows ``frame_between_reads`` and ``frame_between_line``: the
        frame bench's second frame at those four currents, each read once and
-       within 2 LSB of the line through its first frame's codes. The 40 slow offset samples all
-       run (1.82 mV sigma).
+       within 2 LSB of the line through its first frame's codes (0.67 LSB
+       in the clean-clone run). The 40 slow offset samples all ran on the
+       schematic (1.82 mV sigma); on the extracted cluster 2 of 40 lose
+       their operating point and 2 of 80 test-mode samples stop (pending).
    * - R15
      - The slow frame stopped at the 100 pA pixel's lock at reltol 1e-3, and a
        looser bench diode read a wrong code with no warning.
@@ -225,7 +227,8 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        into the ramp reference diode. This showed the comparator's
        systematic offset at fast (4.3 mV), which a 4 mV overdrive could not
        beat (1100 ns). XM6 went from 20 to 40 nA, which brings the offset to
-       2.3 mV and the delay to 364 ns.
+       2.3 mV and the delay to 364 ns on the schematic. On the extracted
+       cluster the delay at fast is 535 ns, still over 500 ns (pending).
      - ``decision_delay_corners`` at every corner; the ``locked`` bench prints
        IBPIX (93 nA at fast).
    * - R18

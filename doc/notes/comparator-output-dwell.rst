@@ -35,7 +35,11 @@ wire load on any node and the pixel none on 13 of its nodes, so the switched
 tail copy's floating node and the latch's series nodes held well under a
 femtofarad, and Newton could not follow their snap within the minimum step.
 With every net loaded (0.5 fF a series-stack node, 1 fF a logic net, 2 fF a
-latch node), and then with the extracted cluster's own wiring, no run has
-stopped at a fire: all 40 slow offset samples on the schematic, the frames at
-typical, slow and fast on the extracted cluster, and the test frames. The
-switched tail copy stays.
+latch node), and then with the extracted cluster's own wiring, the stops at
+fires went: all 40 slow offset samples on the schematic and the frames at
+typical, slow and fast on the extracted cluster ran through. Two of the 80
+slow test-mode samples in the clean-clone CI run still stopped with "timestep
+too small" at a bench photodiode during the measured test frame (0 C seed 38
+at 13.9 us, 70 C seed 33 at 9.6 us). Test frames run at reltol 1e-3, and the
+cause of those two stops has not been traced. They stand in the pending list.
+The switched tail copy stays.

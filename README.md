@@ -200,7 +200,7 @@ read one cycle later, otherwise two. Four equal crossings are all read up to
 code 124 (123 at the specification's 500 ns decision delay), and a lone pixel up
 to code 126 (125). Higher codes can't be served, because no request is served
 once CMPEN falls after code 127. 10 uA at 0 C crosses at code 121 at slow, so it
-keeps three codes of margin. A row change costs two cycles. The read port puts
+keeps two to three codes of margin. A row change costs two cycles. The read port puts
 out one read a cycle from a one-entry queue, which serves the two columns of
 this cluster, so a wider array would need a wider port or a deeper queue. The
 IP is the 2x2 cluster.
