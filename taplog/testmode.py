@@ -1,8 +1,12 @@
 # Test-mode code error against the mismatch-free circuit
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -28,6 +32,22 @@ class ForcedFrameError(RuntimeError):
 def nominal_header(text):
     """The same corner with the mismatch sections swapped for the plain ones."""
     return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
+
+
+def reference_key(nominal_text, netlist_text, inputs):
+    """Key of the mismatch-free frame: every input but the sample's title and seed."""
+    digest = hashlib.sha256()
+    kept = [line for line in nominal_text.splitlines()
+            if not line.startswith("*") and not re.match(r"\.option\s", line, flags=re.I)]
+    options = [re.sub(r"\bseed=\S+", "", line) for line in nominal_text.splitlines()
+               if re.match(r"\.option\s", line, flags=re.I)]
+    for part in kept + options + [netlist_text]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    for data in inputs:
+        digest.update(data)
+        digest.update(b"\0")
+    return digest.hexdigest()[:20]
 
 
 def start_code(nominal_codes, margin=MARGIN):
@@ -166,6 +186,47 @@ def run_frame(folder, name, header, netlist, root, start, top):
     return reads, waves
 
 
+def deck_inputs(root):
+    """Contents of every file that a test frame reads besides the header and the netlist."""
+    paths = [root / "cells" / name for name in ("taplog.sp", "readout_ctrl.sp")]
+    paths += [root / "tb" / name for name in ("photodiode.sp", "array_load.sp")]
+    paths += [root / "taplog" / name for name in ("testmode.py", "codes.py")]
+    paths += [pathlib.Path(STDCELLS), root / "build" / "rtl" / "readout_ctrl.vvp"]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise ForcedFrameError(f"missing inputs of the test frame: {', '.join(missing)}")
+    return [path.read_bytes() for path in paths]
+
+
+def shared_nominal(root, nominal_text, netlist, first_start, top):
+    """Mismatch-free codes, simulated by the first sample of a corner and read by the others."""
+    netlist_text = pathlib.Path(netlist).read_text()
+    deck = deck_text("header.spice", "netlist.spice", root, first_start, frame_cycles(first_start, top),
+                     lock_nodes(netlist_text))
+    key = reference_key(nominal_text, netlist_text, deck_inputs(root) + [deck.encode()])
+    folder = root / "build" / "testmode" / f"nominal-{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "codes.json"
+        simulated = not result.exists()
+        if not simulated:
+            print(f"testmode: mismatch-free frame read from {folder}", flush=True)
+            stored = json.loads(result.read_text())
+        else:
+            (folder / "netlist.spice").write_text(netlist_text)
+            try:
+                reads, _ = run_frame(folder, "nominal", nominal_text, folder / "netlist.spice", root,
+                                     first_start, top)
+                stored = {"codes": [[c, r, k] for (c, r), k in frame_codes(reads, first_start).items()]}
+            except (ForcedFrameError, WaveformError) as failure:
+                stored = {"error": str(failure)}
+            result.write_text(json.dumps(stored))
+    if "error" in stored:
+        raise ForcedFrameError(f"mismatch-free frame in {folder}: {stored['error']}")
+    return {(column, row): code for column, row, code in stored["codes"]}, (folder / "nominal" if simulated else None)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Test-frame code error against the mismatch-free circuit.")
     parser.add_argument("--first-start", type=int, default=FIRST_START)
@@ -185,8 +246,11 @@ def main(argv=None):
 
     try:
         forced_code = round((FORCED_V - 0.05) / LSB_V)
-        reads, _ = run_frame(folder, "nominal", nominal_header(header), netlist, root, args.first_start, forced_code)
-        nominal = frame_codes(reads, args.first_start)
+        nominal, simulated = shared_nominal(root, nominal_header(header), netlist, args.first_start, forced_code)
+        if simulated is not None:
+            # keep the log with this sample, so that the run's CPU summary counts the frame once
+            (pathlib.Path(folder) / "nominal").mkdir(exist_ok=True)
+            shutil.copy(simulated / "frame.log", pathlib.Path(folder) / "nominal" / "frame.log")
         start = start_code(nominal)
         reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()))
         codes = frame_codes(reads, start)

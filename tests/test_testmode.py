@@ -70,3 +70,56 @@ def test_lock_nodes_follow_the_netlist():
     assert lock_nodes(schematic)[0] == "v(xtop.xcl.xp00.lq)"
     assert lock_nodes(extracted)[3] == "v(xtop.xcl.xp11_lq)"
     assert len(set(lock_nodes(extracted))) == 4
+
+
+def test_reference_key_ignores_title_and_seed_only():
+    print("samples of one corner share the mismatch-free frame, other temperatures and netlists do not")
+    from taplog.testmode import reference_key
+    nominal = nominal_header(HEADER + ".temp 0\n")
+    other_sample = nominal.replace("sample 3", "sample 17").replace("seed=3", "seed=17")
+    key = reference_key(nominal, "netlist", [b"deck"])
+    assert reference_key(other_sample, "netlist", [b"deck"]) == key
+    assert reference_key(nominal.replace(".temp 0", ".temp 70"), "netlist", [b"deck"]) != key
+    assert reference_key(nominal.replace("mos_ss", "mos_ff"), "netlist", [b"deck"]) != key
+    assert reference_key(nominal, "netlist with one more device", [b"deck"]) != key
+    assert reference_key(nominal, "netlist", [b"other deck"]) != key
+
+
+def test_shared_failure_fails_every_sample(tmp_path, monkeypatch):
+    print("a mismatch-free frame that failed once fails the samples that read it")
+    import taplog.testmode as testmode
+    calls = []
+
+    def failing_frame(*args):
+        calls.append(args)
+        raise ForcedFrameError("ngspice failed")
+
+    monkeypatch.setattr(testmode, "deck_inputs", lambda root: [b"inputs"])
+    monkeypatch.setattr(testmode, "run_frame", failing_frame)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cluster\n.ends cluster\n")
+    for _ in range(2):
+        with pytest.raises(ForcedFrameError, match="ngspice failed"):
+            testmode.shared_nominal(tmp_path, nominal_header(HEADER), netlist, 77, 81)
+    assert len(calls) == 1
+
+
+def test_shared_codes_are_read_back(tmp_path, monkeypatch):
+    print("the second sample reads the codes that the first one simulated")
+    import taplog.testmode as testmode
+    codes = {(0, 0): 83, (1, 0): 82, (0, 1): 83, (1, 1): 84}
+    calls = []
+
+    def frame(*args):
+        calls.append(args)
+        return reads(codes), {}
+
+    monkeypatch.setattr(testmode, "deck_inputs", lambda root: [b"inputs"])
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cluster\n.ends cluster\n")
+    first, simulated = testmode.shared_nominal(tmp_path, nominal_header(HEADER), netlist, 77, 81)
+    second, again = testmode.shared_nominal(tmp_path, nominal_header(HEADER).replace("seed=3", "seed=4"), netlist, 77, 81)
+    assert first == second == codes
+    assert simulated is not None and again is None
+    assert len(calls) == 1
