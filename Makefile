@@ -40,7 +40,7 @@ test: check signoff
 
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
-	grep '^frame:' build/signoff/taplog.sim.frame/spec/frame/tt/post.log
+	grep -E '^(frame:|[a-z_]+ = )' build/signoff/taplog.sim.frame/spec/frame/tt/command.log
 
 crossings: all
 	$(PYTHON) -m taplog.crossings --out build/crossings --doc doc/crossings.rst
