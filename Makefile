@@ -30,10 +30,19 @@ plot: build/layout/cluster.gds
 check:
 	$(PYTHON) -m pytest -v tests
 
+# Run every configuration at once, because the cluster's checks leave most cores idle, then print
+# each run's output whole.
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, output in build/logs/signoff-$$name.log"; \
+	  (signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: check signoff
