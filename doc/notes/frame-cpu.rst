@@ -101,6 +101,37 @@ and the measured frame four codes below the mismatch-free code instead of
 eight. In the CI runs on 8 cores a sample took 380 s of analysis time before
 that and 297 s after (the mismatch-free frame 125 s, the sample's own 173 s).
 
-The whole CI run stays well over the 30 minutes planned: the 80 test-mode
-samples of the whole circuit are about two thirds of its CPU. That figure is
-listed in the pending list.
+Where the CPU of a time point goes
+----------------------------------
+
+``rusage all`` on the first 40 us of the typical frame (1292 time points, 4589
+Newton iterations, 53.6 s) gives 41.2 s to loading the matrix, 8.2 s to
+factoring it and 1.7 s to solving it. Loading is the evaluation of every
+device, about 9 ms an iteration for the 722 PSP transistors of the whole
+circuit and its kit resistors, 268 of them in the ramp DAC's switch tree. A
+test frame at reltol 1e-3 (the mismatch-free frame at slow, 0 C, 20.5 us)
+took 2181 time points, 444 of them rejected, 7346 iterations and 107 s, 80 s
+of it loading. Counted on its time points, a quiet clock cycle costs about 14
+points, and a code change about 55, because the kit buffers' edges on the
+code lines reach the switch tree and the string taps in tens of picoseconds.
+The crossings of four comparators cost another 700 points.
+
+Sign-off time
+-------------
+
+The CI run of release two took 79 minutes on 8 cores (582 CPU-minutes). Three
+changes since then cut the work without touching a tolerance:
+
+- The mismatch-free test frame is the same for every sample of a corner and
+  temperature, so the first sample to need it simulates it and the others read
+  its codes (``build/testmode``, keyed on every input of the deck but the
+  sample's title and seed). That removes 78 of the 160 test frames, about 2 CPU
+  minutes each.
+- The frame bench ran both frames in one transient of 1027 us at every corner,
+  62 minutes a run, although the second frame's rows are typical only. Each
+  frame is now a run of its own, and the second runs at typical alone, beside
+  the first (``doc/notes/cosim-reset.rst``). The longest run is one frame,
+  about 29 minutes with the machine loaded.
+- ``make signoff`` runs the two configurations side by side, because the
+  cluster's checks are mostly single-threaded.
+
