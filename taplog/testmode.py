@@ -75,10 +75,9 @@ def deck_text(header, netlist, root, start, cycles, locks):
     return f"""* test frame at a forced level
 .include {header}
 .include {netlist}
-* A test frame's four comparators sit near balance for every code step, which costs about
-* 130 time points a step at reltol 1e-4. At 1e-3 the mismatch-free frame at slow, 0 C read the
-* same four codes (83) in 55% of the CPU, and 80 samples need it.
-.option reltol=1e-3
+* No reltol of its own: at 1e-3 a pixel whose output crawls through mid-supply at its crossing
+* took a nanosecond step across its fire latch's flip, Newton ran off to NaN and the frame stopped
+* (doc/notes/testmode-stops.rst). The frame runs at the header's 1e-4, as every other bench.
 .include {STDCELLS}
 .include {root}/cells/taplog.sp
 .include {root}/cells/readout_ctrl.sp

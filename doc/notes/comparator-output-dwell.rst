@@ -40,6 +40,8 @@ fires went: all 40 slow offset samples on the schematic and the frames at
 typical, slow and fast on the extracted cluster ran through. Two of the 80
 slow test-mode samples in the clean-clone CI run still stopped with "timestep
 too small" at a bench photodiode during the measured test frame (0 C seed 38
-at 13.9 us, 70 C seed 33 at 9.6 us). Test frames run at reltol 1e-3, and the
-cause of those two stops has not been traced. They stand in the pending list.
+at 13.9 us, 70 C seed 33 at 9.6 us). Both were Newton running off to NaN
+on a nanosecond step across a crawling pixel's fire-latch flip at the test
+frames' reltol of 1e-3 (``doc/notes/testmode-stops.rst``). The test frames
+now run at 1e-4.
 The switched tail copy stays.

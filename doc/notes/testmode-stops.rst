@@ -1,0 +1,245 @@
+Test-mode samples stopping at a fire
+====================================
+
+In the clean-clone CI run, 2 of the 80 slow test-mode samples stopped in the
+sample's own frame. Each stopped with "timestep too small ... trouble with
+xd00:dpv-instance d.xd00.dpd": 0 C seed 38 at 13.8591 us and 70 C seed 33 at
+9.6322 us. The frames ran at reltol 1e-3. Both stops were reproduced by hand at
+the same instants. Neither has anything to do with the bench photodiode.
+
+Reproducing
+-----------
+
+``signoff sim signoff/taplog.toml testmode --corner slow --samples 2 --at
+temp=0`` writes one folder per sample, with ``header.spice``,
+``nominal/frame.sp`` and ``sample/frame.sp``. The two samples' headers differ
+only in their title comment and in ``.option seed=N``. Their frame decks
+differ only in the header path, and both read the same start code. On
+this commit the mismatch-free frame at slow, 0 C reads 82 on all four pixels,
+not the 83 that earlier notes give, so the measured frame starts at 78. Samples 1 and
+2 read 83 on all four pixels. At 70 C the mismatch-free frame reads 79, and the
+measured frame starts at 75.
+
+A copy of sample 1's folder with the seed set to 38 stops at 13.8591 us. With
+the seed set to 33 and ``.temp 70``, it stops at 9.6322 us. Both stops have the
+same message as in CI. Since the stop instants match CI, CI also started seed 38
+at 78.
+
+What the circuit is doing
+-------------------------
+
+Both stops come during the fire of a comparator whose output is crawling
+through mid-supply. No pixel has been acknowledged or locked yet in either
+frame.
+
+- 0 C, seed 38, 13.859 us: the frame is at code 84, which began at 13.51 us.
+  PXRST is 0, and TESTEN and CMPEN are 1. No ACK_ROW or ACK_COL line has risen.
+  Pixels (1,0) and (1,1) fired 40 ns and 140 ns after the code step, and both
+  row request lines are low. Pixel (0,1) is firing 350 ns after the code step:
+  second-stage output 0.576 V, output inverter 0.404 V, ``out`` 0.310 V, fire
+  latch ``fqb`` still high, boost node ``bst`` 0.956 V. The ramp is at
+  0.40424 V and the forced nodes are at 0.39991 V. TBUS is at 0.399998 V, so
+  86 uV lies across each test T-switch. Each bench diode carries about 10 nA
+  forward, 100 times its 100 pA photocurrent. The firing pixel's tail kicked
+  its own node 0.35 mV up through the pair.
+- 70 C, seed 33, 9.632 us: code 78 has been held since 7.52 us, because pixel
+  (0,0) fired at 8.18 us and is still pending. ACK_ROW0 rose at 9.543 us, and
+  the column request has been seen. ACK_COL has not risen, and no pixel is
+  locked. Pixel (1,0) sat 0.33 mV under the ramp (0.38421 V against
+  0.38454 V) for the 2.1 us since the code step. Its second-stage output has been parked at 0.499 V,
+  the output inverter's threshold, since about 9.55 us. At the stop, the
+  output inverter is at 0.510 V, ``out`` at 0.564 V, and the fire latch's
+  ``fqb`` is falling through 0.566 V. TBUS is at 0.39913 V and the nodes at
+  0.3842 to 0.3845 V, so 15 mV lies across each T-switch at about 2.2 uA of
+  diode current.
+
+Why these draws: in both, one pixel's net overdrive at its crossing code
+(the ramp step less its comparator and ramp offsets) is close to zero. This
+explains the two stops; 80 samples are too few to show that every such draw
+stops. The second stage then takes hundreds of nanoseconds to cross the output
+inverter's threshold, and ``out`` drives the fire latch from mid-supply. A
+test frame holds the code while any request is pending, so such a pixel can
+crawl for microseconds. Pixels that cross with more overdrive snap within
+about 50 ns.
+
+Which node and device force the step down
+-----------------------------------------
+
+A Verilog-A probe (``$display`` of ten node voltages at every evaluation,
+compiled with openvaf, with no contribution) printed each Newton iterate
+around the stop. With the probe, each stop happened at the same instant as
+without it.
+
+- 0 C: the point at 13.85905 us was accepted after a 3.1 ns step. The next
+  attempt was a 5.4 ns step. Within five iterations Newton flipped pixel
+  (0,1)'s fire latch (``fqb`` from 1.09 V to 0.03 V). Then it wandered: ``req``
+  swung between -0.16 V and 1.67 V, and at iteration 11 the lock latch's
+  ``lqb`` fell to 0.24 V with no acknowledge. At iteration 12 the comparator
+  tail reached 1.32 V. By iteration 14, ``bst`` was at -507 V, ``fqn`` at
+  -846 V and PD_0_0 at 10.1 V, and the next iterates were NaN.
+- 70 C: a 12 ns step converged in 28 iterations with pixel (1,0)'s fire
+  latch flipped, and was then rejected on truncation error. The 1.8 ns retry
+  started from that flipped solution. Newton cycled (``fqb`` between -2.2 V
+  and +0.1 V, about ten iterations a cycle) until it reached NaN.
+
+After the first NaN, each retry starts from the NaN iterate. ngspice cuts the
+step by eight each time, from nanoseconds to 1.25e-18 s, and every retry runs
+out of iterations. That is the "timestep too small". Raising ``itl4`` to 100
+stops at the same instant.
+
+The diode is named only because of how ngspice reports a failed step. Few
+devices in the deck have a device convergence test. The OSDI transistors and
+resistors have none, and neither do capacitors or sources. The bench diodes
+have one, and so does the bias block's built-in pnp, which sits far from the
+fire and passes. ``DIOconvTest``, and ``DIOload``'s junction limiting, mark
+the first diode that fails and check no further, and ``xd00`` is first in the
+list. Its node went to 10.1 V in the diverging iterate, which its limiting
+flags. The diode's bias plays no part in the divergence, which starts in the
+fire and lock latches of another pixel.
+
+Trials
+------
+
+Each trial ran the measured frame of the sample by hand. The deck was the
+bench's own, with one change. "Runs" means the frame reached its end, and the
+codes are those of pixels (0,0), (1,0), (0,1) and (1,1). Time points are
+counted in the frame's data file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Change
+     - 0 C, seed 38 (from 78)
+     - 70 C, seed 33 (from 75)
+   * - none (reltol 1e-3, 1 us maximum step)
+     - stops at 13.8591 us
+     - stops at 9.6322 us
+   * - ``itl4=100``
+     - stops at 13.8591 us
+     -
+   * - reference: reltol 1e-4, 10 ns maximum step
+     - 84 84 84 84, 4873 points
+     - 78 78 79 79, 5101 points
+   * - reltol 1e-4, 1 us maximum step (the fix)
+     - 84 84 84 84, 3442 points
+     - 78 78 79 79, 3879 points
+   * - reltol 1e-3, 10 ns maximum step
+     - 84 84 84 84, 3415 points
+     - 78 78 79 79, 3368 points
+   * - reltol 1e-3, 20 ns maximum step
+     - 84 84 84 84, 2468 points
+     - 78 78 79 79, 2407 points
+   * - bench diode without its 100 ohm ``rs``
+     - 84 84 84 84, 1807 points
+     - 78 78 79 79, 1787 points
+   * - ``rs`` 10 ohm; ``rs`` 1 kohm
+     - each 84 84 84 84
+     -
+   * - diode as a behavioural source with 38 fF (no convergence test)
+     - 84 84 84 84
+     - 78 78 79 79
+   * - ``abstol=1e-9`` (a looser tolerance, diagnostic only)
+     - 84 84 84 84
+     -
+
+Every change that ran reads the same codes as the reference. The 100 ohm
+``rs`` stops while 0, 10 ohm and 1 kohm run. That pattern is not monotonic,
+so a change to the diode shifts the sequence of time steps without removing
+the cause. This is the same pattern the DAC bench showed
+(``doc/notes/dac-bench-timestep.rst``). The failing steps of 5.4 ns and 12 ns
+are both under a 20 ns or 10 ns cap. So a cap also runs these two seeds only
+because it changes the steps that come before the fire.
+
+Cost, for the mismatch-free frame at slow, 0 C. The four runs were started
+together on a loaded machine, so their analysis times can be compared with
+each other but not with CI's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Analysis time
+   * - reltol 1e-3, 1 us (as before)
+     - 1719
+     - 361 s
+   * - reltol 1e-3, 20 ns
+     - 2397
+     - 392 s
+   * - reltol 1e-3, 10 ns
+     - 3346
+     - 414 s
+   * - reltol 1e-4, 1 us (the fix)
+     - 3238
+     - 472 s
+
+All four read 82 on every pixel.
+
+Fix
+---
+
+The test frame no longer sets its own reltol. It runs at the header's 1e-4,
+the tolerance of every other bench and of the reference. In
+``taplog/testmode.py`` (``deck_text``), the three comment lines and
+``.option reltol=1e-3`` were replaced by a three-line comment pointing to this
+note. Nothing else in the file changed.
+
+The test-mode deck was the only whole-circuit deck that loosened reltol, and
+it is the only one that stops at a fire. Release one's frame also stopped at
+a lock at 1e-3 (``doc/notes/frame-cpu.rst``). At 1e-4 both seeds run and read
+the reference's codes, and the samples below read the codes they read before.
+A single deck can't show that no other draw stops at 1e-4. The 80-sample CI
+run is that test.
+
+The cost is about 1.9 times the time points of a test frame, and about
+1.3 times the analysis time in the comparison above. The nominal frame
+shared per corner and temperature, which is being done on another branch,
+gives back part of it.
+
+The bench photodiode keeps its 100 ohm. It was added against the offset-bench
+stops, whose cause turned out to be the lock latch
+(``doc/notes/offset-bench-timestep.rst``). It has no part in these stops, and
+a change to it would move every bench that uses the diode.
+
+Fix runs
+--------
+
+``signoff sim signoff/taplog.toml testmode --corner slow --samples 2 --at
+temp=0,70`` with the fix, against the same samples on the old deck. Points are
+those of the sample's own frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Mismatch-free
+     - Before (reltol 1e-3)
+     - After (reltol 1e-4)
+   * - 0 C, seed 1
+     - 82
+     - 83 83 83 83, 1688 points
+     - 83 83 83 83, 3214 points
+   * - 0 C, seed 2
+     - 82
+     - 83 83 83 83, 1666 points
+     - 83 83 83 83, 3191 points
+   * - 70 C, seed 1
+     - 79
+     - 80 80 80 80, 1674 points
+     - 80 80 80 80, 3249 points
+   * - 70 C, seed 2
+     - 79
+     - 80 80 80 80, 1659 points
+     - 80 80 80 80, 3305 points
+   * - 0 C, seed 38
+     - 82
+     - stops at 13.8591 us
+     - 84 84 84 84, 3442 points
+   * - 70 C, seed 33
+     - 79
+     - stops at 9.6322 us
+     - 78 78 79 79, 3879 points
+
+The mismatch-free frames take 3238 points at 0 C (1719 before) and 2390 at
+70 C (1275 before), and read the same codes as before.
