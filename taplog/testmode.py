@@ -16,7 +16,7 @@ from taplog.corners import PDK_ROOT, ngspice_env
 PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
 FORCED_V = 0.40
 LSB_V = 0.55 / 127
-# The mismatch-free frame crosses at 83 at slow, 0 C and at 79 at 70 C, and every code below the
+# The mismatch-free frame crosses at 82 at slow, 0 C and at 79 at 70 C, and every code below the
 # crossing costs two cycles of the whole circuit. A measured frame that fires at its start code
 # fails, so a margin too small shows as a failed run, never as a pass.
 FIRST_START = 77
