@@ -5,6 +5,14 @@
 .include tb/photodiode.sp
 .include tb/array_load.sp
 
+* Give every node a 1 Tohm path to ground. In the reset state at slow, 0 C, 32 stack nodes of the
+* pixels' logic have well under 1e-12 S of their own, so the operating point is ill conditioned there.
+* After ngspice's first Newton solve from 0 V went to NaN (the kit's OSDI models have no voltage
+* limiting), gmin stepping failed at its last step, where its node shunts come off, for about 1 draw
+* in 40, and source stepping and the transient op after it (doc/notes/offset-operating-point.rst).
+* 1 pA/V is at most 1% of the dark diode current.
+.option rshunt=1e12
+
 * supplies and bias
 VDD vdd 0 {vdd}
 VPIX vddpix 0 {vddpix}
