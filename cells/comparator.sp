@@ -20,11 +20,9 @@ XMTK tk VBP VDDPIX VDDPIX sg13_lv_pmos w=1u l=2u m={mult}
 * as wide as XMTK, so that the two share one strip of active
 XMTKS tail trkb tk VDDPIX sg13_lv_pmos w=1u l=0.13u m={mult}
 
-* boosting transistor
-* switches in a second tail copy once the output starts to fire, so the pair's imbalance grows faster;
-* a plain switch to VDDPIX would draw microamps until the lock
-XMBC bst vbl VDDPIX VDDPIX sg13_lv_pmos w=4u l=2u m={mult}
-XMB tail outb bst VDDPIX sg13_lv_pmos w=0.3u l=0.13u m={mult}
+* no boosting transistor: a second tail copy switched in by outb raised the mirror current, and with it
+* n1 and XM5's current, as the output fired, so at fast it stalled o2 under the output inverter's
+* switching point for 200 ns (doc/notes/decision-delay-fast.rst)
 
 * input pair, n-well on VDDPIX
 * about 15 nA/um at L 1u (250 nA of tail with the trickle) is gm/ID 30 to 33 (tt, slow tables), Vsg 0.35 V at slow leaves the tail 0.1 V at 0.60 V in
@@ -33,14 +31,18 @@ XM1 n1 RAMP tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
 XM2 n2 PD tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
 
 * mirror load, output on the ramp side
-* 50 nA/um at L 4u is gm/ID 26, below the pair's, so its 3.9 mV um sigma enters at 0.9 of itself
-XM3 n2 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
-XM4 n1 n2 VSS VSS sg13_lv_nmos w=2u l=4u m={mult}
+* 120 nA/um at L 4u. At 60 nA/um (2u/4u) the fast table's Vgs was 0.12 V, 4 Vt at 70 C, so n1 rested at
+* the edge of XM4's saturation with 50 mV left to fall, and the second stage could not cut XM5 below
+* XM6 quickly; 1u/4u has Vgs 0.155 V at fast (0.22 V tt, 0.28 V slow).
+* gm/ID 20 fast, 22 tt, 24 slow is 0.75 of the pair's; its 3.9 mV um sigma is 2 mV at WL 4 um2,
+* and the offset sigma at slow went from 1.38 to 2.56 mV with it (doc/notes/decision-delay-fast.rst)
+XM3 n2 n2 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
+XM4 n1 n2 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
 
 * second stage
 * the mirror's length at half its width sinks about 60 nA at balance, a little more than XM6
 * supplies, so the output rests low with equal inputs
-XM5 o2 n1 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
+XM5 o2 n1 VSS VSS sg13_lv_nmos w=0.5u l=4u m={mult}
 * 40 nA, two fifths of the 2u/2u cluster diode's 100 nA; at 20 nA the balance ratio of 3
 * gave 4.3 mV of systematic offset at fast, which a 4 mV overdrive could not beat
 XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
@@ -48,7 +50,9 @@ XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 
 * output inverter
-XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
+* the long PMOS lowers the switching point from 0.61 to 0.48 V at fast, 1.32 V (tt 0.57 to 0.51 V,
+* slow 0.52 V either way), so o2 has less to climb on the 10 to 15 nA that XM6 has left over XM5
+XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.5u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 XMOP2 OUT outb VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON2 OUT outb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}

@@ -16,16 +16,14 @@ SIZES = {
     "XMT": (4.0, 2.0, 2),
     "XMTK": (1.0, 2.0, 1),
     "XMTKS": (1.0, 0.13, 1),
-    "XMBC": (4.0, 2.0, 2),
-    "XMB": (0.3, 0.13, 1),
     "XM1": (8.0, 1.0, 4),
     "XM2": (8.0, 1.0, 4),
-    "XM3": (2.0, 4.0, 2),
-    "XM4": (2.0, 4.0, 2),
-    "XM5": (1.0, 4.0, 1),
+    "XM3": (1.0, 4.0, 2),
+    "XM4": (1.0, 4.0, 2),
+    "XM5": (0.5, 4.0, 1),
     "XM6": (0.8, 2.0, 1),
     "XM7": (0.15, 0.13, 1),
-    "XMOP": (0.15, 0.13, 1),
+    "XMOP": (0.15, 0.5, 1),
     "XMON": (0.15, 0.13, 1),
     "XMOP2": (0.15, 0.13, 1),
     "XMON2": (0.15, 0.13, 1),
@@ -97,8 +95,6 @@ COMPARATOR_P = [
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP "
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP cmp_n1",
     "dummy XM1",
-    "cmp_bst XMB:cmp_outb cmp_tail",
-    "VDDPIX XMBC:cmp_vbl cmp_bst XMBC:cmp_vbl VDDPIX",
     "VDDPIX XM6:cmp_vbl cmp_o2",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
@@ -123,7 +119,7 @@ COMPARATOR_N = [
 # bias line and the static lock lines, because coupling from a switching net
 # slows a decision or kicks PD. The enable line once ran two pitches from PD and
 # put 2 fF on it, which kicked PD by 40 mV at CMPEN.
-COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "cmp_bst",
+COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "",
                      "cmp_tail", "cmp_vbl", "cmp_n2", "", "cmp_n1", "", "cmp_o2"]
 PD_SHIELDS = ["VLIFT", "TBUS"]
 LOGIC_P = [

@@ -25,7 +25,7 @@ logic NMOS row            VSS rail with substrate taps on the cluster's outer ed
 logic channel             fire and lock latches, request logic, T-switches, AER pull-downs
 logic PMOS row            faces the channel below it
 shared rail               VDDPIX with n-well taps, one n-well over both PMOS rows
-comparator PMOS row       tail, trickle, input pair with dummies, boost, second-stage load
+comparator PMOS row       tail, trickle, input pair with dummies, second-stage load
 comparator channel        comparator nets, RAMP, IBPIX and the pixel's PD
 comparator NMOS row       mirror with dummies, second stage, inverters, VSS rail on the
                           centre line shared with the mirrored pixel

@@ -57,3 +57,11 @@ neither figure much, because the node's own capacitance and the diode set most
 of the coupling, and it raises the offset sigma by 1.4, so the 8u/1u pair
 stays. The row stays unmet at 2 LSB and is listed in the pending list with
 these three attempts.
+
+Taking out the comparator's boost (doc/notes/decision-delay-fast.rst) removed
+XMBC's stubs beside PD. PD's coupling to ``cmp_vbl`` fell from 1.10 fF to
+0.14 fF and to ``en`` from 0.51 fF to 0.08 fF. At fast the extracted kick is
+now 5.2 mV, the drag 1.7 mV, and the row reads 1 LSB, within its limit. At
+slow the kick fell from 20.5 mV to 12.7 mV. There the row reads 1 LSB where
+it read 0: the 100 pA pixel reads the same code as before, and the forced
+pixel moved down one code to the ideal.

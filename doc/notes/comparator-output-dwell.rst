@@ -43,3 +43,8 @@ too small" at a bench photodiode during the measured test frame (0 C seed 38
 at 13.9 us, 70 C seed 33 at 9.6 us). Test frames run at reltol 1e-3, and the
 cause of those two stops has not been traced. They stand in the pending list.
 The switched tail copy stays.
+
+Later the switched tail copy was taken out, because it held the decision at
+fast under the output inverter's switching point
+(doc/notes/decision-delay-fast.rst). The test-mode samples have not been run
+without it.

@@ -18,3 +18,11 @@ balance, with the tail's quarter-current trickle, against XM6's 20 nA). XM6 now
 carries 40 nA (0.8u/2u), which brings the fast offset to 2.3 mV and the delay to
 364 ns on the schematic, at about 6 nW a pixel. The output still rests low with
 equal inputs.
+
+On the extracted cluster the mismatch-free offset was 1.45 mV at typical,
+1.18 mV at slow and 2.44 mV at fast. The mirror is now 1u/4u and XM5 0.5u/4u,
+and the boost is gone (doc/notes/decision-delay-fast.rst). That puts the
+mirror's Vgs at fast at 0.155 V instead of 0.12 V. The offset is now 0.85 mV
+at typical, 0.81 mV at slow and 1.10 mV at fast. The output still rests low
+with equal inputs: the delay bench's 0.3 mV under the node holds the request
+line high at every corner and crossing.
