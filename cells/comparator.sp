@@ -20,10 +20,6 @@ XMTK tk VBP VDDPIX VDDPIX sg13_lv_pmos w=1u l=2u m={mult}
 * as wide as XMTK, so that the two share one strip of active
 XMTKS tail trkb tk VDDPIX sg13_lv_pmos w=1u l=0.13u m={mult}
 
-* no boosting transistor: a second tail copy switched in by outb raised the mirror current, and with it
-* n1 and XM5's current, as the output fired, so at fast it stalled o2 under the output inverter's
-* switching point for 200 ns (doc/notes/decision-delay-fast.rst)
-
 * input pair, n-well on VDDPIX
 * about 15 nA/um at L 1u (250 nA of tail with the trickle) is gm/ID 30 to 33 (tt, slow tables), Vsg 0.35 V at slow leaves the tail 0.1 V at 0.60 V in
 * WL 8 um2 gives 1.1 mV sigma for the pair
@@ -48,6 +44,16 @@ XM5 o2 n1 VSS VSS sg13_lv_nmos w=0.5u l=4u m={mult}
 XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 * holds the output low while disabled
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
+
+* boosting transistor
+* Once o2 nears the output inverter's switching point, outb falls, XMB opens and XMBC adds a second
+* 40 nA to XM6's, so o2 snaps through instead of crawling. The switch sits on the supply side, so
+* XMBC's drain shares XM6's o2 diffusion and o2 gets no extra stub (doc/notes/decision-delay-fast.rst).
+* copy of XM6; the 80 nA then on o2 is 1.3 times XM5's 60 nA at balance, so XM5 can still pull o2 down
+XMBC o2 vbl bst VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
+* as wide as XMBC, to share its strip: 50 nA/um at L 0.13u needs Vsg 0.29 V tt (0.40 V slow, 0.17 V fast),
+* and off it leaks about 1 nA at fast, 70 C, 3% of XM6
+XMB bst outb VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 
 * output inverter
 * the long PMOS lowers the switching point from 0.61 to 0.48 V at fast, 1.32 V (tt 0.57 to 0.51 V,

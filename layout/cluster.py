@@ -23,6 +23,8 @@ SIZES = {
     "XM5": (0.5, 4.0, 1),
     "XM6": (0.8, 2.0, 1),
     "XM7": (0.15, 0.13, 1),
+    "XMBC": (0.8, 2.0, 1),
+    "XMB": (0.8, 0.13, 1),
     "XMOP": (0.15, 0.5, 1),
     "XMON": (0.15, 0.13, 1),
     "XMOP2": (0.15, 0.13, 1),
@@ -95,12 +97,16 @@ COMPARATOR_P = [
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP "
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP cmp_n1",
     "dummy XM1",
-    "VDDPIX XM6:cmp_vbl cmp_o2",
+    # The boost's switch goes on the supply side, so that XMBC's drain shares XM6's o2 column and o2
+    # gets no stub of its own. A separate switch on o2 added 1.9 fF to o2 and slowed the decision.
+    "VDDPIX XMB:cmp_outb cmp_bst XMBC:cmp_vbl cmp_o2 XM6:cmp_vbl VDDPIX",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
     "VDDPIX XMENP:en cmp_enb",
-    "VBP XMGP:cmp_enb cmp_vbl",
     "VDDPIX XMGU:en cmp_vbl",
+    # The row ends next to PD's stub to its area, so end it on the quiet VBP column. With a cmp_vbl
+    # column there, PD took 0.43 fF from cmp_vbl, which steps at CMPEN.
+    "cmp_vbl XMGP:cmp_enb VBP",
 ]
 # the second stage sits under its load, beside the mirror
 COMPARATOR_N = [

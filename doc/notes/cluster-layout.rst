@@ -25,7 +25,7 @@ logic NMOS row            VSS rail with substrate taps on the cluster's outer ed
 logic channel             fire and lock latches, request logic, T-switches, AER pull-downs
 logic PMOS row            faces the channel below it
 shared rail               VDDPIX with n-well taps, one n-well over both PMOS rows
-comparator PMOS row       tail, trickle, input pair with dummies, second-stage load
+comparator PMOS row       tail, trickle, input pair with dummies, boost, second-stage load
 comparator channel        comparator nets, RAMP, IBPIX and the pixel's PD
 comparator NMOS row       mirror with dummies, second stage, inverters, VSS rail on the
                           centre line shared with the mirrored pixel
@@ -36,7 +36,7 @@ comparator NMOS rails of the two rows of pixels coincide on the horizontal
 one. The PD area takes the pixel's corner at the centre, above the comparator
 channel, and the comparator NMOS row and its rail stop short of it.
 
-The pixel measures 50.92 um by 32.91 um. Vertical second-metal lines left of
+The pixel measures 46.32 um by 32.91 um. Vertical second-metal lines left of
 the pixels join the two rows of pixels for every global net, column 0's
 request and acknowledge and VDDPIX. Column 1's lines lie on the right. The
 bias diode XMD sits beside the outermost lines, on the VDDPIX rail's height.

@@ -65,3 +65,11 @@ now 5.2 mV, the drag 1.7 mV, and the row reads 1 LSB, within its limit. At
 slow the kick fell from 20.5 mV to 12.7 mV. There the row reads 1 LSB where
 it read 0: the 100 pA pixel reads the same code as before, and the forced
 pixel moved down one code to the ideal.
+
+The boost came back on the second stage, with its three devices in one strip
+beside XM6 (doc/notes/decision-delay-fast.rst). The longer row put its last
+device next to PD's stub to the PD area, so the row now ends on XMGP's VBP
+column. PD takes 0.25 fF from ``cmp_vbl`` and 0.74 fF from ``cmp_enb``. On the
+extraction the kick is -8.5 mV at tt, 12.2 mV at slow and -7.4 mV at fast
+(PD falls at fast, through ``cmp_enb``), with drags of 0.15, 0.49 and
+-0.26 mV. The row reads 0, 1 and 0 LSB.

@@ -48,3 +48,8 @@ Later the switched tail copy was taken out, because it held the decision at
 fast under the output inverter's switching point
 (doc/notes/decision-delay-fast.rst). The test-mode samples have not been run
 without it.
+
+A boost is back, this time on the second-stage output: a switched copy of XM6
+that ``outb`` turns on once it starts to fall (doc/notes/decision-delay-fast.rst).
+It draws from VDDPIX into o2 and has no floating node on the tail. The
+test-mode samples have not been run with it.

@@ -26,3 +26,9 @@ mirror's Vgs at fast at 0.155 V instead of 0.12 V. The offset is now 0.85 mV
 at typical, 0.81 mV at slow and 1.10 mV at fast. The output still rests low
 with equal inputs: the delay bench's 0.3 mV under the node holds the request
 line high at every corner and crossing.
+
+The boost is back as a switched copy of XM6 on o2, off until the output
+inverter starts to fire, so it does not move the balance point. In a copy of
+the offset deck with the ramp started at 0.380 V (0.67 mV/us), the extraction
+with the boost reads 1.02 mV at typical, 0.96 mV at slow and 1.10 mV at fast,
+against 1.00, 0.93 and 1.21 mV for the extraction without it in the same deck.

@@ -237,5 +237,200 @@ forced node (0.3869 V). Any fast offset below that therefore reads as the
 start level, and with the new sizes the nominal deck read 0.95 mV. The fast
 figure above comes from a copy of the deck with the ramp started at 0.380 V.
 
-Not run: the frame benches, and the test-mode samples, in which the boost's
-switch was once tied to stops at a fire (doc/notes/comparator-output-dwell.rst).
+Boosting transistor on the second stage
+---------------------------------------
+
+The fix above left the comparator without a boosting transistor. A boost was
+then put back in a form that helps the decision: positive feedback from the
+output inverter onto o2.
+
+The old boost switched a second tail copy in as ``outb`` fell. That raised the
+mirror current, and with it n1 and XM5's current, so it pulled o2 back down
+just under the switching point (item 2 under Cause). The new boost adds
+current to o2 itself. XMBC is a copy of XM6 (0.8u/2u, about 40 nA on ``vbl``)
+and XMB is a switch gated by ``outb`` in series with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Size
+   * - XMB
+     - bst, outb, VDDPIX
+     - 0.8u/0.13u
+   * - XMBC
+     - o2, vbl, bst
+     - 0.8u/2u
+
+Before the fire ``outb`` is high and XMB is off, so the balance point does not
+move. Once o2 nears the output inverter's switching point, ``outb`` falls and
+XMB opens (50 nA/um at L 0.13u needs 0.29 V at tt, 0.40 V at slow and 0.17 V
+at fast). XMBC then adds its 40 nA to XM6's, and o2 snaps through. When CMPEN
+falls, ``vbl`` goes to VDDPIX, XM7 pulls o2 low and ``outb`` rises, so the
+boost draws nothing while the comparator is disabled or locked.
+
+With the boost on, o2 carries 80 nA of load, 1.3 times the 60 nA that XM5
+sinks at balance, so XM5 can still pull o2 down. On the comparator schematic
+alone, with the ramp moved at 0.5 mV/us up past PD and back down, the output
+fell again 1.52 mV (tt), 1.39 mV (slow) and 1.73 mV (fast) under the level at
+which it rose. Without the boost the same deck gives 0.89, 0.86 and 0.83 mV,
+the delay taken in each direction. The boost therefore adds 0.5 to 0.9 mV of
+hysteresis. The ramp only rises during a frame, so this costs no code.
+
+The switch sits on the supply side. The first trial put it on the o2 side,
+and its own drain stub added more capacitance to o2 than the boost saved.
+
+Trials
+~~~~~~
+
+Each trial was drawn, extracted and run with the delay bench at fast
+(``signoff sim signoff/taplog.toml delay --corner fast``). Wiring figures are
+for pixel (0,0) of the extraction. Without the boost, o2 carries 4.32 fF of
+wiring and PD takes 0.14 fF from ``cmp_vbl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Trial
+     - fast (ns)
+     - o2 wiring (fF)
+     - PD to cmp_vbl (fF)
+   * - no boost (the fix above)
+     - 289
+     - 4.32
+     - 0.14
+   * - XMBC 0.8u/2u into ``bst``, XMB 0.15u/0.13u from ``bst`` to o2, each
+       on its own strip, ``bst`` on its own track
+     - 305.5
+     - 6.18
+     - 0.44
+   * - the same extraction with XMB's gate tied to VDDPIX
+     - 354.7
+     - 6.18
+     - 0.44
+   * - switch on the supply side, XMB 0.15u/0.13u on its own strip with
+       ``bst`` on its own track, XMBC sharing XM6's strip, XMTKP moved to
+       the row's end
+     - 306.9
+     - 5.15
+     - 0.16
+   * - switch on the supply side, XMB, XMBC and XM6 in one strip, XMGP
+       turned so that the row ends on VBP (taken)
+     - 287.8
+     - 4.89
+     - 0.25
+
+What the trials showed:
+
+- The boost works, but acts only at the end. In the first trial at fast, o2
+  rose from 0.04 V to 0.43 V in 283 ns, the same with the boost on and off.
+  With the boost, it then went through the switching point in about 20 ns.
+  Without it, o2 crawled from 0.43 V to 0.49 V for another 70 ns. The rise
+  up to the switching point is set by the first stage and by o2's
+  capacitance, and no feedback from ``outb`` can shorten it.
+- The first trial's wiring alone, with the boost tied off, made the fast delay
+  355 ns against 289 ns. XMB's drain stub ran 0.5 um from its own ``outb``
+  gate stub for 5 um, and o2's coupling to ``outb`` rose from 1.04 fF to
+  1.91 fF. That coupling pulls o2 down while ``outb`` falls, right at the
+  switching point. On the supply side, XMBC's drain shares XM6's o2 column
+  and o2 gets no stub of its own.
+- The comparator's PMOS row grew by about 4 um, and its last device came to
+  lie 1 um from PD's stub to the PD area. With XMGU's ``cmp_vbl`` column
+  there, PD took 0.43 fF from ``cmp_vbl``. Moving XMTKP to the end of the row
+  brought that to 0.16 fF, but the pixel grew by 1.4 um, PD took 1.92 fF
+  from ``lqb``, and the kick bench at fast read 14.4 mV of kick and 5.6 mV
+  of drag (1 LSB). Turning XMGP so that its VBP column ends the row leaves
+  0.25 fF from ``cmp_vbl`` and 0.74 fF from ``cmp_enb`` (0.54 fF before).
+- The 0.8u switch shares its strip with XMBC, so ``bst`` is one diffusion and
+  needs no track. Off, it leaks about 1 nA into o2 at fast, 70 C (table
+  figure at Vgs 0), 3% of XM6.
+
+Results
+~~~~~~~
+
+All figures come from the extracted cluster. Delay, kick, leak and locked
+figures come from ``signoff sim signoff/taplog.toml BENCH --corner X --out
+build/boost_BENCH_X`` and the crossings from ``python3 -m taplog.crossings
+delay --out build/boost_cross --cores 2``. The no-mismatch offsets come from
+a copy of the offset deck with the ramp started at 0.380 V instead of 0.388 V
+(end point unchanged, so 0.67 mV/us). The extraction without the boost was
+run with the same copy, since the figures given above for it came from a
+different deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old comparator
+     - No boost
+     - Boost on o2
+   * - delay tt / slow / fast
+     - 283 / 264 / 535 ns
+     - 262 / 260 / 289 ns
+     - 271.6 / 274.3 / 287.8 ns
+   * - delay crossings, fast devices (1.08 V; worst passives; VDD high;
+       VDDPIX high)
+     - 502 / 705 / 503 / 535 ns
+     - 287 / 346 / 287 / 288 ns
+     - 278.8 / 336.9 / 240.0 / 287.4 ns
+   * - delay crossings, slow devices (1.32 V; best passives; VDD high;
+       VDDPIX high)
+     - 230 to 275 ns
+     - 227 to 267 ns
+     - 280.6 / 239.2 / 275.1 / 279.8 ns
+   * - systematic offset tt / slow / fast (no mismatch, ramp from 0.380 V)
+     - 1.45 / 1.18 / 2.44 mV
+     - 1.00 / 0.93 / 1.21 mV
+     - 1.02 / 0.96 / 1.10 mV
+   * - kick bench tt: code shift, kick, drag
+     - 0 LSB
+     - 0 LSB, 8.9 mV, 0.70 mV
+     - 0 LSB, -8.5 mV, 0.15 mV
+   * - kick bench slow: code shift (forced pixel), kick, drag
+     - 0 LSB (forced 1), 20.5 mV, 0.72 mV
+     - 1 LSB (forced 0), 12.7 mV, 0.68 mV
+     - 1 LSB (forced 0), 12.2 mV, 0.49 mV
+   * - kick bench fast: code shift, kick, drag
+     - 2 LSB, 14.1 mV, 6.5 mV
+     - 1 LSB, 5.2 mV, 1.7 mV
+     - 0 LSB, -7.4 mV, -0.26 mV
+   * - leak bench fast
+     - 0.641 LSB
+     - 0.653 LSB
+     - 0.653 LSB
+   * - locked pixel current fast
+     - 8472 pA
+     - 8367 pA
+     - 8413 pA
+   * - offset sigma, slow, 40 samples
+     - 1.38 mV (38 of 40 ran)
+     - 2.56 mV (40 of 40 ran)
+     - not finished (see below)
+
+The worst delay is 336.9 ns, at fast devices with worst-case passives, 163 ns
+(33%) inside the 500 ns row. The boost gains 1 to 47 ns at fast and at the
+fast-device crossings. It loses 9 to 14 ns at tt and slow and up to 14 ns at
+the slow-device crossings, where o2 already went through the switching point
+quickly. There the 0.57 fF of added o2 wiring and XMBC's drain outweigh it. The no-mismatch offset moved by less than 0.03 mV at tt and
+slow and fell by 0.11 mV at fast. A negative kick means that PD fell at CMPEN,
+through its 0.74 fF to ``cmp_enb``. The locked current rose by 45 pA, the off
+current of XMB and XMBC in series.
+
+``signoff run signoff/cluster.toml`` passes: DRC clean, LVS matched with 301
+devices and 21 ports, and the cluster's own delay row reads 274.25 ns at slow.
+The cluster is 104.92 x 66.18 um (6944 um2, was 6976), the pixel
+46.32 x 32.91 um. The boost's 40 nA flows from a pixel's fire to its lock, one
+or two 4 us code cycles in a 514 us frame, which is about 0.6 nW averaged at
+1.2 V.
+
+The offset sigma at slow (``signoff sim signoff/taplog.toml offset --corner slow
+--samples 40 -j 2``) had not finished when this was written. The boost adds no
+device to the pair or the mirror, whose mismatch sets the sigma.
+
+Not run: the frame benches, and the test-mode samples, which last ran with the
+old tail boost (doc/notes/comparator-output-dwell.rst). In the two samples that
+stopped, the firing pixel's o2 crawled through mid-supply at near-zero
+overdrive. The new boost makes that passage a snap once ``outb`` starts to
+fall, but no test-mode sample has been run to show it.
