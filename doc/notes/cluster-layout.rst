@@ -36,7 +36,7 @@ comparator NMOS rails of the two rows of pixels coincide on the horizontal
 one. The PD area takes the pixel's corner at the centre, above the comparator
 channel, and the comparator NMOS row and its rail stop short of it.
 
-The pixel measures 50.92 um by 32.91 um. Vertical second-metal lines left of
+The pixel measures 46.32 um by 32.91 um. Vertical second-metal lines left of
 the pixels join the two rows of pixels for every global net, column 0's
 request and acknowledge and VDDPIX. Column 1's lines lie on the right. The
 bias diode XMD sits beside the outermost lines, on the VDDPIX rail's height.

@@ -57,3 +57,19 @@ neither figure much, because the node's own capacitance and the diode set most
 of the coupling, and it raises the offset sigma by 1.4, so the 8u/1u pair
 stays. The row stays unmet at 2 LSB and is listed in the pending list with
 these three attempts.
+
+Taking out the comparator's boost (doc/notes/decision-delay-fast.rst) removed
+XMBC's stubs beside PD. PD's coupling to ``cmp_vbl`` fell from 1.10 fF to
+0.14 fF and to ``en`` from 0.51 fF to 0.08 fF. At fast the extracted kick is
+now 5.2 mV, the drag 1.7 mV, and the row reads 1 LSB, within its limit. At
+slow the kick fell from 20.5 mV to 12.7 mV. There the row reads 1 LSB where
+it read 0: the 100 pA pixel reads the same code as before, and the forced
+pixel moved down one code to the ideal.
+
+The boost came back on the second stage, with its three devices in one strip
+beside XM6 (doc/notes/decision-delay-fast.rst). The longer row put its last
+device next to PD's stub to the PD area, so the row now ends on XMGP's VBP
+column. PD takes 0.25 fF from ``cmp_vbl`` and 0.74 fF from ``cmp_enb``. On the
+extraction the kick is -8.5 mV at tt, 12.2 mV at slow and -7.4 mV at fast
+(PD falls at fast, through ``cmp_enb``), with drags of 0.15, 0.49 and
+-0.26 mV. The row reads 0, 1 and 0 LSB.
