@@ -209,11 +209,12 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        looser bench diode read a wrong code with no warning.
      - blocks the slow frame rows
      - The frame and test-mode decks no longer loosen reltol. They run at
-       sign-off's 1e-4 and gain their time from the step cap, the clock
-       edges and the KLU solver instead (``doc/notes/frame-cpu.rst``). Codes
-       are compared exactly with a reference at reltol 1e-4 and a 10 ns step.
+       sign-off's 1e-4 and gain their time from the step cap and the clock
+       edges instead (``doc/notes/frame-cpu.rst``). KLU was tried and dropped,
+       because it stalled the test frames. The test frames kept 1e-3 until two
+       samples stopped at a fire (C1 below).
      - The frame bench at slow in CI; the reference comparison in
-       ``doc/notes/frame-cpu.rst``.
+       ``doc/notes/frame-cpu.rst`` and ``doc/notes/testmode-stops.rst``.
    * - R16
      - The offset bench read the ramp at a time printed to seven digits,
        which landed past the last time point when the run stopped at the fire.
@@ -243,10 +244,14 @@ each. Figures come from ``signoff sim`` runs of the schematic.
      - A typical frame took 16 CPU-minutes (41,552 time points) and CI about
        60 minutes on 8 cores.
      - breaks CI on a smaller machine
-     - The 20 ns step cap and the frame's reltol of 1e-3 are gone, the clock
-       has 100 ns edges and the whole-circuit decks use KLU. Each change was
-       measured on the typical frame (``doc/notes/frame-cpu.rst``).
-     - The CPU of each bench in the README, from the CI run's logs.
+     - The 20 ns step cap and the frame's reltol of 1e-3 are gone and the
+       clock has 100 ns edges. The mismatch-free test frame is simulated once
+       for each corner and temperature and shared by its samples, the second
+       frame runs at typical only and beside the first, and the two sign-off
+       configurations run side by side (C5 below). Each change was measured
+       (``doc/notes/frame-cpu.rst``).
+     - The CPU of each bench in the README, from the CI run's logs. CI still
+       takes more than 30 minutes (pending).
    * - R20
      - Wire-load capacitors in the drawn cells would fail LVS.
      - blocks the drawn cluster's LVS

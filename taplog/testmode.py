@@ -176,8 +176,10 @@ def run_frame(folder, name, header, netlist, root, start, top):
     print(f"testmode: {name} frame from code {start}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
                             env=ngspice_env())
-    (run / "frame.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation(s) aborted" in result.stdout:
+    log = result.stdout + result.stderr
+    (run / "frame.log").write_text(log)
+    # ngspice reports an aborted transient on stderr and still runs the rest of the control block
+    if result.returncode != 0 or "simulation(s) aborted" in log or re.search(r"^Error", log, flags=re.M):
         raise ForcedFrameError(f"ngspice failed on the {name} frame, see {run / 'frame.log'}")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     waves = load_waveforms(run / "frame.dat")

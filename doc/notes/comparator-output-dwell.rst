@@ -44,14 +44,9 @@ at 13.9 us, 70 C seed 33 at 9.6 us). Both were Newton running off to NaN
 on a nanosecond step across a crawling pixel's fire-latch flip at the test
 frames' reltol of 1e-3 (``doc/notes/testmode-stops.rst``). The test frames
 now run at 1e-4.
-The switched tail copy stays.
 
-Later the switched tail copy was taken out, because it held the decision at
-fast under the output inverter's switching point
-(doc/notes/decision-delay-fast.rst). The test-mode samples have not been run
-without it.
-
-A boost is back, this time on the second-stage output: a switched copy of XM6
-that ``outb`` turns on once it starts to fall (doc/notes/decision-delay-fast.rst).
-It draws from VDDPIX into o2 and has no floating node on the tail. The
-test-mode samples have not been run with it.
+The switched tail copy was later taken out, because it held the decision at
+fast under the output inverter's switching point. The boost now acts on the
+second-stage output: a switched copy of XM6 that ``outb`` turns on once it
+starts to fall (``doc/notes/decision-delay-fast.rst``). It draws from VDDPIX
+into o2 and leaves no floating node on the tail.

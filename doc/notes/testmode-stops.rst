@@ -243,3 +243,25 @@ those of the sample's own frame.
 
 The mismatch-free frames take 3238 points at 0 C (1719 before) and 2390 at
 70 C (1275 before), and read the same codes as before.
+
+On the final comparator
+-----------------------
+
+The comparator then changed: half-width mirror, a longer output-inverter PMOS
+and a boost that feeds o2 from a switched copy of XM6
+(``doc/notes/decision-delay-fast.rst``). In the first clean-clone CI run of it,
+at reltol 1e-4, five of the 40 samples at 0 C stopped in the sample's own frame
+with "timestep too small": seeds 14, 17, 20, 27 and 39, at 8.7 to 19.9 us,
+named at a bench diode or at the bias block's pnp. No sample at 70 C stopped,
+and every sample that ran read within 3 LSB of the mismatch-free code. The
+boost closes a loop from o2 through ``outb`` back to o2, so the fire snaps
+through a state that Newton must cross in one step, which fits the mechanism
+above, but the stops on this comparator were not traced node by node.
+
+One more trial gave every node a 1 Tohm path to ground (``.option
+rshunt=1e12``), which had cured the offset bench's operating points
+(``doc/notes/offset-operating-point.rst``). Seed 14 then ran and read 81, 82,
+83 and 83, the same codes as a reference run of the same deck without the
+shunt and with a 10 ns maximum step. Seeds 17, 20 and 27 still stopped, at
+10.3, 15.9 and 16.2 us. The shunt only moved the step history, so it was not
+kept. The row ``test_mode`` stays in the pending list with these stops.
