@@ -201,9 +201,9 @@ each. Figures come from ``signoff sim`` runs of the schematic.
      - Project rows ``frame_between_reads`` and ``frame_between_line``: the
        frame bench's second frame at those four currents, each read once and
        within 2 LSB of the line through its first frame's codes (0.67 LSB
-       in the clean-clone run). The 40 slow offset samples all ran on the
-       schematic (1.82 mV sigma); on the extracted cluster 2 of 40 lose
-       their operating point and 2 of 80 test-mode samples stop (pending).
+       in the clean-clone run). The 40 slow offset samples all run on the
+       extracted cluster (C2 below). 6 of 80 test-mode samples stop
+       (C1 below, pending).
    * - R15
      - The slow frame stopped at the 100 pA pixel's lock at reltol 1e-3, and a
        looser bench diode read a wrong code with no warning.
@@ -229,7 +229,7 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        systematic offset at fast (4.3 mV), which a 4 mV overdrive could not
        beat (1100 ns). XM6 went from 20 to 40 nA, which brings the offset to
        2.3 mV and the delay to 364 ns on the schematic. On the extracted
-       cluster the delay at fast is 535 ns, still over 500 ns (pending).
+       cluster the delay at fast was 535 ns, mended in C3 below.
      - ``decision_delay_corners`` at every corner; the ``locked`` bench prints
        IBPIX (93 nA at fast).
    * - R18
@@ -323,3 +323,72 @@ plan, to break by reading. Each case is covered by the logic bench
      - bench only
      - Expected results follow the bound of the burst read.
      - Crossings at 124, 125, 126 and 127.
+
+Closing release two
+-------------------
+
+These cases were met while the corners and mismatch runs were closed on the
+extracted cluster. Figures come from the clean-clone CI run of commit ee6b572
+unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Test-mode samples stopped with "timestep too small", named at a bench
+       diode: 2 of 80 at reltol 1e-3 on the earlier comparator. Newton ran
+       to NaN on a nanosecond step across a slowly firing pixel's fire-latch
+       flip, and every shorter retry started from that NaN.
+     - voids mismatch samples of a binding row
+     - The test frames run at sign-off's reltol of 1e-4, where both samples
+       ran and read the codes of a 10 ns reference
+       (``doc/notes/testmode-stops.rst``). On the final comparator 6 of 80
+       still stop. A 1 Tohm shunt on every node ran one of four and was not
+       kept.
+     - The 80 test-mode samples in CI (74 ran, worst 3 LSB). Open, in the
+       pending list.
+   * - C2
+     - 2 of 40 slow offset samples (seeds 10 and 39) lost their operating
+       point. The first Newton solve from 0 V goes to NaN with the kit's OSDI
+       models, and 32 stack nodes of the pixels' logic have no DC path in
+       reset, so gmin stepping failed at its last step for about 1 draw in 40.
+     - voids mismatch samples of a binding row
+     - The offset bench gives every node a 1 Tohm path to ground, which moves
+       no figure by more than the bench's own scatter
+       (``doc/notes/offset-operating-point.rst``).
+     - The 40 offset samples in CI (40 ran, 2.58 mV sigma); 120 seeds'
+       operating points by hand.
+   * - C3
+     - The decision delay read 535 ns at fast and 705 ns at fast devices with
+       worst-case passives. The mirror at 2u/4u left n1 no room to fall at
+       70 C, and the boost, a tail copy switched in by ``outb``, lifted n1
+       again and held o2 under the output inverter's switching point.
+     - a fast comparator could slip a code
+     - Mirror 1u/4u, XM5 0.5u/4u, output-inverter PMOS 0.15u/0.5u, and a
+       boost that switches a copy of XM6 onto o2 once ``outb`` falls
+       (``doc/notes/decision-delay-fast.rst``). The offset sigma rose from
+       1.37 to 2.58 mV with the narrower mirror.
+     - ``decision_delay_corners`` in CI (272, 274 and 288 ns); the delay
+       bench at the eight crossings, 240 to 337 ns (``doc/crossings.rst``).
+   * - C4
+     - The CMPEN kick moved the 100 pA pixel 2 LSB at fast, through 1.1 fF
+       from PD to the comparator's bias line at the old boost's stubs.
+     - misreads the darkest decade at fast
+     - The new boost shares XM6's strip and the row ends on VBP, so PD sees
+       0.25 fF of the bias line.
+     - ``pd_kick_drag`` in CI (0, 1 and 0 LSB).
+   * - C5
+     - CI took 79 minutes on 8 cores.
+     - breaks CI on a smaller machine
+     - The mismatch-free test frame is shared by the samples of a corner and
+       temperature, the second frame runs at typical only and beside the
+       first, and the two configurations run side by side. The test frames'
+       return to reltol 1e-4 (C1) gave back about half of it
+       (``doc/notes/frame-cpu.rst``).
+     - CI took 65 minutes. Open, in the pending list as ``ci_time``.

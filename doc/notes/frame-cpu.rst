@@ -136,3 +136,28 @@ changes since then cut the work without touching a tolerance:
 - ``make signoff`` runs the two configurations side by side, because the
   cluster's checks are mostly single-threaded.
 
+The clean-clone CI run of commit ee6b572 took 65 minutes on 8 cores (3882 s),
+with 484 CPU-minutes of ngspice analysis: 333 in the test-mode bench, 109 in
+the four frames and 35 in the offset samples. The test frames cost more than
+before because they now run at reltol 1e-4 (``doc/notes/testmode-stops.rst``),
+which gave back about half of what sharing the mismatch-free frame saved. The
+longest run is one test-mode sample (7.7 minutes) or one frame (29.6 minutes),
+so the run is bound by the total CPU, not by its longest simulation.
+
+Why 30 minutes is out of reach here
+-----------------------------------
+
+At about 10 ms of device evaluation for each Newton iteration of the whole
+circuit, the specification's rows need more work than 8 cores can do in 30
+minutes (240 CPU-minutes). The four frames need about 27,000 time points
+each, which is the floor set by 514 clock cycles (about 14 points each) and
+128 code changes (about 55 points each) before any comparator moves, so about
+100 CPU-minutes with the machine loaded. The 80 test-mode samples need one
+test frame each of about 3,300 time points at reltol 1e-4, so about 250 to
+330 CPU-minutes. Those two alone exceed 240 CPU-minutes, before the 40 offset
+samples, the periphery benches and the flow. Three changes were made and
+measured (above). A looser tolerance has already read a wrong code in this
+project and stopped test frames, a digital clock stopped the frame, and a
+smaller circuit in the frames would no longer be the whole circuit that the
+specification asks for, so none of them is taken. The time stays in the
+pending list as ``ci_time`` with its figure.

@@ -171,4 +171,17 @@ sets of 40 differ by far more than a 40-sample sigma's usual spread of about
 and all three fire at 44.1 us. In seed 50 the first stage's output ``n1`` of
 pixel (0,0) has come down to 0.25 V by 43.5 us and the second stage then
 trips slowly, so offsets beyond about 5.2 mV may read as about 5.2 mV on this
-bench. That was not looked at further.
+bench.
+
+A second look at seed 50 on the same comparator (node voltages saved from
+a copy of its deck) shows no ceiling of the bench. At the ramp's crossing of
+the forced node (35 us) ``n1`` still sat at 0.46 V against ``n2`` at 0.27 V,
+so this draw's mirror and second stage need 5 mV more ramp before XM5 drops
+below XM6. ``n1`` then fell with the ramp, o2 rose from 8 mV at 40 us to
+0.50 V at 43.8 us, and the pixel fired at a ramp of 0.4051 V. That is the
+comparator's own trip point under a 0.5 mV/us ramp, which the bench reads
+correctly. A draw whose second stage needs more would read higher, or never
+fire, and then the bench gives no figure and the sample fails.
+
+On the final comparator (``doc/notes/decision-delay-fast.rst``) the CI run's
+40 slow samples read 2.58 mV sigma, from -3.00 to 6.22 mV.

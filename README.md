@@ -37,45 +37,46 @@ crossed.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/taplog.toml` on a clean
-clone (`.ci/run`) of the commit that last changed a circuit or bench. The
-commits after it change documents, the pending list, and the frame post
-script's reading of its file, which prints the same figures. The cluster is the C-only extraction of
-the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
-and the comparators that stand for the rest of the array are schematics with
+Every figure below comes from one `signoff run signoff/taplog.toml` in a
+clean-clone `.ci/run` of commit ee6b572, which holds the circuits and benches
+of this release. The commits after it change documents, the pending list, and
+the test-mode bench's check of the ngspice log, which now also reads the abort
+that ngspice prints on stderr. The cluster is the C-only extraction of the
+drawn layout in every row, and the bias block, ramp DAC, request pull-ups and
+the comparators that stand for the rest of the array are schematics with
 estimated wire loads. A miss stands in `signoff/pending` with its reason.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
 |---|---|---|---|---|
-| frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 40 / 67 / 95 / 109 | 57 / 83 / 108 / 121 | 12 / 42 / 74 / 90 |
+| frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 39 / 67 / 94 / 108 | 57 / 83 / 108 / 121 | 11 / 41 / 73 / 89 |
 | frame, smallest code step | at least 1 | 14 | 13 | 16 |
 | log slope | at least 9 LSB/decade | 13.8 | 12.8 | 15.6 |
-| second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 0 wrong reads, 0.67 LSB | | |
-| pixel power, averaged over a frame | at most 250 nW | 139.1 nW | | |
-| comparator offset sigma, 40 samples | at most 5 mV | | 1.38 mV (38 of 40 ran) | |
-| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 LSB (78 of 80 ran, 2 stopped) | |
-| decision delay, 4 mV overdrive | at most 500 ns | 283 | 264 | 535 (missed) |
-| locked pixel current (stretch) | at most 200 pA | | | 8472 pA |
-| diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.64 |
-| CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 0 | 2 (missed) |
-| ramp settling | at most 0.5 LSB | 0.035 | 0.020 | 0.229 |
-| ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.2 |
+| second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 46 / 53 / 74 / 101, 0.44 LSB | | |
+| pixel power, averaged over a frame | at most 250 nW | 135.1 nW | | |
+| comparator offset sigma, 40 samples | at most 5 mV | | 2.58 mV (40 of 40 ran) | |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 3 LSB (74 of 80 ran, 6 stopped) | |
+| decision delay, 4 mV overdrive | at most 500 ns | 272 | 274 | 288 |
+| locked pixel current (stretch) | at most 200 pA | | | 8413 pA |
+| diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
+| CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 1 | 0 |
+| ramp settling | at most 0.5 LSB | 0.040 | 0.030 | 0.220 |
+| ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.0 |
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0502 | 0.5991 / 0.0505 |
-| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 8.58 | 0.029 / 8.68 | 0.219 / 4.16 |
+| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.81 | 0.029 / 9.95 | 0.219 / 4.82 |
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
-| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 74.4 | 10.4 / 102.8 | 4.2 / 62.6 |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0.0 / 0.0 | | |
+| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 | | |
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
 own: zero errors in the kit's KLayout DRC deck, an LVS match of 301 devices
-and 21 ports, 6994 um2, and a decision delay of 264 ns at slow on the
+and 21 ports, 6944 um2, and a decision delay of 274 ns at slow on the
 extraction. Its planted fault (a missing via on each diode node) fails LVS.
+That configuration ended with SIGNOFF PASS.
 
-That run ended with SIGNOFF FAIL only because the two test-mode samples that
-stop were not yet on the pending list; they are now. The cluster's
-configuration ended with SIGNOFF PASS. The real-number model and its row are
-release three and are not built yet.
+`signoff/taplog.toml` ended with SIGNOFF OPEN: six test-mode samples stop in
+ngspice (`doc/notes/testmode-stops.rst`), and the real-number model and its
+row are release three and are not built yet. Both stand on the pending list.
 
 ## Set-up
 
@@ -114,7 +115,7 @@ failures included:
 
 | block | file | contents |
 |---|---|---|
-| comparator | cells/comparator.sp | PMOS-input two-stage OTA with a boosting transistor, n-well on VDDPIX, output from the ramp-side drain, tail trickle before CMPEN |
+| comparator | cells/comparator.sp | PMOS-input two-stage OTA, n-well on VDDPIX, output from the ramp-side drain, tail trickle before CMPEN, and a boosting transistor that switches a second copy of the load onto the second stage once the output starts to switch |
 | pixel | cells/pixel.sp | comparator, fire and lock latches, request logic, AER pull-downs, diode-short and test T-switches held at VLIFT while off |
 | cluster | cells/cluster.sp | four pixels and the PMOS diode on VDDPIX that sets every comparator's current from IBPIX |
 | bias | cells/bias.sp | PMOS beta multiplier with start-up, pnpMPA emitter-base current forced across rppd, IREF and IBPIX |
@@ -128,7 +129,7 @@ which `make sizing` builds from ngspice sweeps at the three corners into
 `build/sizing/` (python3 -m taplog.sizing).
 
 The cluster is drawn by `layout/cluster.py` (gdstk), which `make layout`
-runs into `build/layout/cluster.gds`. Each pixel is 46.7 um by 32.9 um, the four
+runs into `build/layout/cluster.gds`. Each pixel is 46.3 um by 32.9 um, the four
 are mirrored about the cluster's centre so that their photodiode areas meet
 there, and each comparator's input pair and mirror are interdigitated with
 dummies. `signoff/cluster.toml` holds it to the kit's DRC deck and to LVS
@@ -169,28 +170,31 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of this release on this 8-core
-machine, which took 79 minutes in all (582 CPU-minutes). The dac, bias and aer
-decks print no analysis time (the periphery's own runs measured about 300 s,
-17 s and 3 s a corner), and the logic bench and the flow are not ngspice.
+figures below are from the clean-clone run of commit ee6b572 on this 8-core
+machine, which took 65 minutes in all (3882 s, with 484 CPU-minutes of ngspice
+analysis). The dac, bias and aer decks print no analysis time (the periphery's
+own runs measured about 300 s, 17 s and 3 s a corner), and the logic bench and
+the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
-| testmode | 160 (80 samples) | 363 | 4.4 |
-| frame (two frames of 514 us) | 3 | 165 | 62.6 |
-| offset | 40 | 40 | 1.4 |
-| kick | 3 | 2.6 | 1.1 |
-| leak | 3 | 2.5 | 0.9 |
-| delay | 3 | 2.3 | 0.8 |
-| locked | 1 | 0.9 | 0.9 |
+| testmode | 82 (80 samples and 2 mismatch-free frames) | 333 | 7.7 |
+| frame | 4 (one frame at each corner, the second frame at typical) | 109 | 29.6 |
+| offset | 40 | 35 | 1.1 |
+| kick | 3 | 2.6 | 1.2 |
+| leak | 3 | 2.2 | 0.8 |
+| delay | 3 | 1.9 | 0.7 |
+| locked | 1 | 0.7 | 0.7 |
+| cluster's delay (`signoff/cluster.toml`) | 1 | 0.8 | 0.8 |
 
-The test-mode bench dominates: each of its 80 samples simulates two test frames
-of the whole circuit, and each code step of a test frame costs about a hundred
-time points while four comparators sit near balance. The frame bench runs two
-frames of 514 us back to back. `doc/notes/frame-cpu.rst` gives what was
-measured and tried on the way. The 30 minutes planned for CI are not met, and
-a 2-core machine would not finish within CI's time. This stands in the pending
-list.
+The test-mode bench dominates: each of its 80 samples simulates a test frame of
+the whole circuit at reltol 1e-4, and each code step costs about a hundred time
+points while four comparators sit near balance. The mismatch-free frame is the
+same for every sample of a corner and temperature, so the first sample to need
+it simulates it and the others read its codes. The two frames of the frame
+bench run side by side. `doc/notes/frame-cpu.rst` gives what was measured and
+tried on the way. The 30 minutes planned for CI are not met, and a 2-core
+machine would not finish within CI's time. This stands in the pending list.
 
 ## Limits of the readout
 
