@@ -54,13 +54,15 @@ Results
 -------
 
 Every figure below is from the schematic, in the run of
-``make crossings-periphery`` with the cells as committed, except the ``dac``
-column at ``ss_high_supply``. There the bench stopped in ngspice at 75.00 us,
-on the first step after a code edge, with "timestep too small" named at node
-``iref`` (see ``doc/notes/dac-bench-timestep.rst``). Its figures come from a
-plain ngspice run of the same deck with the staircase's maximum step at
-10 ns, the reference setting of that note. The stop is a miss of the bench,
-not of the block, and stands in the pending list.
+``make crossings-periphery`` with the cells as committed (the comparator with
+the boost on its second stage, ``doc/notes/decision-delay-fast.rst``), except
+the ``dac`` column at ``ss_high_supply``. There the bench stopped in ngspice at
+75.00 us, on the first step after a code edge, with "timestep too small" named
+at node ``iref`` (see ``doc/notes/dac-bench-timestep.rst``), as it had on the
+comparator before the previous one. On the previous comparator it ran through.
+Its figures come from a plain ngspice run of the same deck with the
+staircase's maximum step at 10 ns, the reference setting of that note. The
+stop is a miss of the bench, not of the block, and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -110,16 +112,16 @@ not of the block, and stands in the pending list.
      - 76.2
    * - ramp settling (LSB)
      - 0.5
-     - 0.049
-     - 0.090
-     - 0.037
-     - 0.260
+     - 0.038
+     - 0.042
+     - 0.132
+     - 0.247
    * - ramp buffer phase margin (deg)
      - 60
-     - 70.8
-     - 64.5
-     - 64.1
-     - 69.9
+     - 70.2
+     - 63.2
+     - 63.2
+     - 69.0
    * - ramp top (V)
      - 0.594 to 0.600
      - 0.59805
@@ -128,10 +130,10 @@ not of the block, and stands in the pending list.
      - 0.59759
    * - ramp bottom (V)
      - 0.040 to 0.060
-     - 0.04988
-     - 0.04985
-     - 0.05005
-     - 0.05056
+     - 0.05009
+     - 0.05001
+     - 0.05016
+     - 0.05083
    * - ramp top, 10% supply step (LSB)
      - 0.5
      - 0.028
@@ -140,10 +142,10 @@ not of the block, and stands in the pending list.
      - 0.249
    * - ramp excursion at CMPEN (mV)
      - 40
-     - 1.79
-     - 0.74
-     - 1.45
-     - 0.74
+     - 9.67
+     - 4.87
+     - 9.03
+     - 5.41
    * - request fall at the receiver (ns)
      - 100
      - 5.7
@@ -188,17 +190,17 @@ CPU seconds of each run, as ngspice reports it at the end of the log:
      - ss_best_passives
      - ff_worst_passives
    * - bias
-     - 24.5
-     - 19.8
-     - 15.8
-     - 19.7
+     - 25.8
+     - 19.1
+     - 17.4
+     - 23.8
    * - dac
-     - 526 (10 ns step)
-     - 245
-     - 254
-     - 261
+     - 410 (10 ns step)
+     - 257
+     - 259
+     - 318
    * - aer
-     - 2.8
-     - 3.4
-     - 3.6
-     - 3.5
+     - 3.8
+     - 5.0
+     - 4.8
+     - 5.0

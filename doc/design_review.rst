@@ -351,8 +351,9 @@ unless a run is named.
        (``doc/notes/testmode-stops.rst``). On the final comparator 6 of 80
        still stop. A 1 Tohm shunt on every node ran one of four and was not
        kept.
-     - The 80 test-mode samples in CI (74 ran, worst 3 LSB). Open, in the
-       pending list.
+     - The 80 test-mode samples in CI (74 ran, worst 3 LSB). The frame at
+       slow with IREF scaled by 0.99, outside CI, stopped the same way at
+       468.4 us (``doc/crossings.rst``). Open, in the pending list.
    * - C2
      - 2 of 40 slow offset samples (seeds 10 and 39) lost their operating
        point. The first Newton solve from 0 V goes to NaN with the kit's OSDI
