@@ -53,9 +53,9 @@ First review
        cluster.
      - The delay bench at (VDD, VDDPIX) of (1.32, 1.08) and (1.08, 1.32) V,
        at slow and at fast, on the extracted cluster (``doc/crossings.rst``):
-       265 and 275 ns at slow, 503 and 535 ns at fast, so the fast cases miss
-       the 500 ns row and stand in the pending list. The frame at slow with
-       unequal supplies is in the same page.
+       275 and 280 ns at slow, 240 and 287 ns at fast. The frames at slow
+       with unequal supplies both ways read every pixel once (57, 82, 108,
+       121 and 57, 83, 108, 121), in the same page.
    * - R5
      - Slow, 0 C, 10 uA crosses at code 119. With the ramp top 2.5% low and a
        latency of 4, it is lost when CMPEN falls.
@@ -64,7 +64,8 @@ First review
        stored; ramp top within 1% low.
      - Logic bench cases with crossings up to code 127. The frame bench at
        slow on the extracted cluster reads 10 uA at code 121, in CI. The frame
-       at slow with IREF scaled by 0.99 runs outside CI (``doc/crossings.rst``).
+       at slow with IREF scaled by 0.99, outside CI, stopped in ngspice at
+       468.4 us, before the 10 uA pixel's code (``doc/crossings.rst``, pending).
    * - R6
      - 1% of IREF error moves every pixel 0.92 LSB. A small bias core and
        copy mirrors give about 2% sigma, so half of all 40-run sets fail the
