@@ -99,8 +99,10 @@ the same codes (83, 83, 83, 84 and 82, 83, 83, 83). The test frames kept
 reltol 1e-3 until two of the 80 CI samples stopped at a fire. They now run at
 1e-4, at about 1.9 times the time points (``doc/notes/testmode-stops.rst``).
 They start three codes closer to the crossing than in release one, and the
-measured frame four codes below the mismatch-free code instead of eight. In the CI runs on 8 cores a sample took 380 s of analysis time before
-that and 297 s after (the mismatch-free frame 125 s, the sample's own 173 s).
+measured frame four codes below the mismatch-free code instead of eight. In
+the CI runs on 8 cores a sample took 380 s of analysis time before that and
+297 s after (the mismatch-free frame 125 s, the sample's own 173 s), both at
+reltol 1e-3.
 
 Where the CPU of a time point goes
 ----------------------------------
