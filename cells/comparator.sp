@@ -31,7 +31,7 @@ XM2 n2 PD tail VDDPIX sg13_lv_pmos w=8u l=1u m={mult}
 * the edge of XM4's saturation with 50 mV left to fall, and the second stage could not cut XM5 below
 * XM6 quickly; 1u/4u has Vgs 0.155 V at fast (0.22 V tt, 0.28 V slow).
 * gm/ID 20 fast, 22 tt, 24 slow is 0.75 of the pair's; its 3.9 mV um sigma is 2 mV at WL 4 um2,
-* and the offset sigma at slow went from 1.38 to 2.56 mV with it (doc/notes/decision-delay-fast.rst)
+* and the offset sigma at slow went from 1.38 to 2.58 mV with it (doc/notes/decision-delay-fast.rst)
 XM3 n2 n2 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
 XM4 n1 n2 VSS VSS sg13_lv_nmos w=1u l=4u m={mult}
 
@@ -49,7 +49,8 @@ XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * Once o2 nears the output inverter's switching point, outb falls, XMB opens and XMBC adds a second
 * 40 nA to XM6's, so o2 snaps through instead of crawling. The switch sits on the supply side, so
 * XMBC's drain shares XM6's o2 diffusion and o2 gets no extra stub (doc/notes/decision-delay-fast.rst).
-* copy of XM6; the 80 nA then on o2 is 1.3 times XM5's 60 nA at balance, so XM5 can still pull o2 down
+* copy of XM6; the 80 nA then on o2 is 1.3 times XM5's 60 nA at balance, so the input must swing back
+* 0.52 to 0.90 mV (comparator schematic alone, slow to fast) before XM5 pulls o2 down again
 XMBC o2 vbl bst VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 * as wide as XMBC, to share its strip: 50 nA/um at L 0.13u needs Vsg 0.29 V tt (0.40 V slow, 0.17 V fast),
 * and off it leaks about 1 nA at fast, 70 C, 3% of XM6
@@ -60,6 +61,7 @@ XMB bst outb VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 * slow 0.52 V either way), so o2 has less to climb on the 10 to 15 nA that XM6 has left over XM5
 XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.5u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
+* minimum buffer, its load is the fire latch's gate and the output stub
 XMOP2 OUT outb VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}
 XMON2 OUT outb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 .ends comparator

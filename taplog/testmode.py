@@ -199,12 +199,23 @@ def deck_inputs(root):
     return [path.read_bytes() for path in paths]
 
 
+def header_includes(header_text):
+    """Contents of the files that the header includes, such as the array load's comparator."""
+    paths = [pathlib.Path(name) for name in
+             re.findall(r'^\.include\s+"?([^"\s]+)"?\s*$', header_text, flags=re.M | re.I)]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise ForcedFrameError(f"missing files of the header: {', '.join(missing)}")
+    return [path.read_bytes() for path in paths]
+
+
 def shared_nominal(root, nominal_text, netlist, first_start, top):
     """Mismatch-free codes, simulated by the first sample of a corner and read by the others."""
     netlist_text = pathlib.Path(netlist).read_text()
     deck = deck_text("header.spice", "netlist.spice", root, first_start, frame_cycles(first_start, top),
                      lock_nodes(netlist_text))
-    key = reference_key(nominal_text, netlist_text, deck_inputs(root) + [deck.encode()])
+    key = reference_key(nominal_text, netlist_text,
+                        deck_inputs(root) + header_includes(nominal_text) + [deck.encode()])
     folder = root / "build" / "testmode" / f"nominal-{key}"
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "lock", "w") as lock:

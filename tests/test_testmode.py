@@ -123,3 +123,17 @@ def test_shared_codes_are_read_back(tmp_path, monkeypatch):
     assert first == second == codes
     assert simulated is not None and again is None
     assert len(calls) == 1
+
+
+def test_header_includes_key_the_frame(tmp_path):
+    print("a change in a file that the header includes changes the key; a missing one fails")
+    from taplog.testmode import header_includes, reference_key
+    cell = tmp_path / "comparator.sp"
+    cell.write_text(".subckt comparator\n.ends\n")
+    header = nominal_header(HEADER) + f'.include "{cell}"\n'
+    key = reference_key(header, "netlist", header_includes(header))
+    cell.write_text(".subckt comparator\nXM5 o2 n1 0 0 nmos w=0.5u\n.ends\n")
+    assert reference_key(header, "netlist", header_includes(header)) != key
+    cell.unlink()
+    with pytest.raises(ForcedFrameError):
+        header_includes(header)

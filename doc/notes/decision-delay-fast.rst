@@ -228,9 +228,10 @@ line stayed high through it at all three corners and eight crossings.
 Power was not measured, because the frame bench is too long to run; this is an
 estimate from the branch currents. While enabled, the comparator draws what it
 drew before (tail, trickle and XM6 are 200, 54 and 46 nA at tt, as before). The
-boost's 200 nA flowed only from a pixel's fire to its lock, one or two 4 us
-code cycles of a 514 us frame. That is about 3 nW averaged at 1.2 V. Pixel
-power should be about 136 nW at tt, against 139 nW before and 250 nW allowed.
+boost's 200 nA flowed only from a pixel's fire to its lock, one or two 1 us
+code cycles of a 514 us frame. That is under 1 nW averaged at 1.2 V. The
+frame bench of the CI run of commit ee6b572 (final comparator, boost below)
+measured 135.1 nW at tt, against 139 nW before and 250 nW allowed.
 
 The offset deck at fast starts its ramp at 0.388 V, 1.1 mV above the fast
 forced node (0.3869 V). Any fast offset below that therefore reads as the
@@ -407,7 +408,7 @@ different deck.
    * - offset sigma, slow, 40 samples
      - 1.38 mV (38 of 40 ran)
      - 2.56 mV (40 of 40 ran)
-     - not finished (see below)
+     - 2.58 mV (40 of 40 ran, CI run of ee6b572)
 
 The worst delay is 336.9 ns, at fast devices with worst-case passives, 163 ns
 (33%) inside the 500 ns row. The boost gains 1 to 47 ns at fast and at the
@@ -422,15 +423,16 @@ current of XMB and XMBC in series.
 devices and 21 ports, and the cluster's own delay row reads 274.25 ns at slow.
 The cluster is 104.92 x 66.18 um (6944 um2, was 6976), the pixel
 46.32 x 32.91 um. The boost's 40 nA flows from a pixel's fire to its lock, one
-or two 4 us code cycles in a 514 us frame, which is about 0.6 nW averaged at
+or two 1 us code cycles in a 514 us frame, which is about 0.2 nW averaged at
 1.2 V.
 
-The offset sigma at slow (``signoff sim signoff/taplog.toml offset --corner slow
---samples 40 -j 2``) had not finished when this was written. The boost adds no
-device to the pair or the mirror, whose mismatch sets the sigma.
+The offset sigma at slow over the CI run's 40 samples is 2.58 mV (-3.00 to
+6.22 mV). The boost adds no device to the pair or the mirror, whose mismatch
+sets the sigma.
 
-Not run: the frame benches, and the test-mode samples, which last ran with the
-old tail boost (doc/notes/comparator-output-dwell.rst). In the two samples that
-stopped, the firing pixel's o2 crawled through mid-supply at near-zero
-overdrive. The new boost makes that passage a snap once ``outb`` starts to
-fall, but no test-mode sample has been run to show it.
+The same CI run simulated the frames and the test-mode samples on this
+comparator. The frames read every pixel once at every corner (39, 67, 94, 108
+at tt). The boost did not cure the test-mode stops: 6 of 80 samples stopped in
+ngspice, where 2 of 80 had stopped on the old tail boost at reltol 1e-3
+(``doc/notes/testmode-stops.rst``), so the snap through ``outb`` is itself a
+likely place for Newton to fail. That stays open in the pending list.

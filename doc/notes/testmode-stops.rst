@@ -250,10 +250,10 @@ On the final comparator
 The comparator then changed: half-width mirror, a longer output-inverter PMOS
 and a boost that feeds o2 from a switched copy of XM6
 (``doc/notes/decision-delay-fast.rst``). In the first clean-clone CI run of it,
-at reltol 1e-4, five of the 40 samples at 0 C stopped in the sample's own frame
-with "timestep too small": seeds 14, 17, 20, 27 and 39, at 8.7 to 19.9 us,
-named at a bench diode or at the bias block's pnp. No sample at 70 C stopped,
-and every sample that ran read within 3 LSB of the mismatch-free code. The
+at reltol 1e-4, six of the 80 samples stopped in the sample's own frame with
+"timestep too small": seeds 14, 17, 20, 27 and 39 at 0 C, at 8.7 to 19.9 us,
+and seed 35 at 70 C, at 13.2 us, named at a bench diode or at the bias block's
+pnp. Every sample that ran (74) read within 3 LSB of the mismatch-free code. The
 boost closes a loop from o2 through ``outb`` back to o2, so the fire snaps
 through a state that Newton must cross in one step, which fits the mechanism
 above, but the stops on this comparator were not traced node by node.

@@ -39,9 +39,11 @@ crossed.
 
 Every figure below comes from one `signoff run signoff/taplog.toml` in a
 clean-clone `.ci/run` of commit ee6b572, which holds the circuits and benches
-of this release. The commits after it change documents, the pending list, and
-the test-mode bench's check of the ngspice log, which now also reads the abort
-that ngspice prints on stderr. The cluster is the C-only extraction of the
+of this release. The commits after it change documents, comments, the pending
+list, and two parts of the test-mode bench that move no figure: its check of
+the ngspice log, which now also reads the abort that ngspice prints on stderr,
+and the key of its shared mismatch-free frame, which now also covers the files
+that the corner's header includes. The cluster is the C-only extraction of the
 drawn layout in every row, and the bias block, ramp DAC, request pull-ups and
 the comparators that stand for the rest of the array are schematics with
 estimated wire loads. A miss stands in `signoff/pending` with its reason.
