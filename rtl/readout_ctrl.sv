@@ -33,10 +33,12 @@ module readout_ctrl (
   logic [8:0] cycle;
   logic       test_mode;
   logic       dwell;
+  logic       settle;
   logic [8:0] cycle_next;
   logic       frame_end;
   logic       test_mode_next;
   logic       dwell_next;
+  logic       settle_next;
   logic       pxrst_next;
   logic       cmpen_next;
   logic [6:0] code_next;
@@ -77,6 +79,7 @@ module readout_ctrl (
   always_comb begin
     test_mode_next = test_mode;
     dwell_next = dwell;
+    settle_next = 1'b0;
     pxrst_next = 1'b0;
     cmpen_next = cmpen;
     code_next = code;
@@ -91,6 +94,11 @@ module readout_ctrl (
       cmpen_next = ramp_window;
       code_next = ramp_window ? ramp_code : 7'd0;
     end else if (pxrst) begin
+      // Leave the diode node one cycle with both of its switches open before
+      // the comparators enable, so that CMPEN's kick lands on a floating node
+      // as in a normal frame, and a bench can set the node in that cycle.
+      settle_next = 1'b1;
+    end else if (settle) begin
       cmpen_next = 1'b1;
     end else if (cmpen) begin
       // Hold each test code for two cycles and while any request waits.
@@ -120,6 +128,7 @@ module readout_ctrl (
       cycle <= LAST_CYCLE;
       test_mode <= 1'b0;
       dwell <= 1'b0;
+      settle <= 1'b0;
       pxrst <= 1'b0;
       cmpen <= 1'b0;
       code <= 7'd0;
@@ -127,6 +136,7 @@ module readout_ctrl (
       cycle <= frame_end ? 9'd0 : cycle_next;
       test_mode <= test_mode_next;
       dwell <= dwell_next;
+      settle <= settle_next;
       pxrst <= pxrst_next;
       cmpen <= cmpen_next;
       code <= code_next;

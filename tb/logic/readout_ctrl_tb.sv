@@ -193,7 +193,7 @@ module readout_ctrl_tb;
       if (cmpen !== want_cmpen || code !== want_code) begin
         timing_fault($sformatf("CMPEN %b code %0d in a normal frame", cmpen, code));
       end
-    end else if (frame_cycle == 0) begin
+    end else if (frame_cycle <= 1) begin
       if (cmpen !== 1'b0 || code !== frame_start_code) begin
         timing_fault($sformatf("CMPEN %b code %0d at a test frame start", cmpen, code));
       end
@@ -204,10 +204,10 @@ module readout_ctrl_tb;
     end else if (cmpen !== 1'b1) begin
       ramp_over = 1'b1;
       ramp_end_cycle = frame_cycle;
-      if (frame_cycle == 1 || last_code != 127 || code !== 0) begin
+      if (frame_cycle == 2 || last_code != 127 || code !== 0) begin
         timing_fault($sformatf("test ramp stopped at code %0d", last_code));
       end
-    end else if (!(code == last_code || (frame_cycle > 1 && code == last_code + 1))) begin
+    end else if (!(code == last_code || (frame_cycle > 2 && code == last_code + 1))) begin
       timing_fault($sformatf("test code went from %0d to %0d", last_code, code));
     end
     if (cmpen !== 1'b1 && (ack_row !== 2'b00 || ack_col !== 2'b00)) begin
