@@ -4,7 +4,8 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
+.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery \
+	model-curves datasheet clean
 
 all: sizing rtl layout
 
@@ -60,6 +61,14 @@ ramp-sigma:
 crossings-periphery:
 	signoff sim tests/cases/periphery-crossings.toml bias dac aer -j 2 --out build/crossings_periphery \
 	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
+
+# Sweep the model at each corner with the parameters of the last sign-off run's model bench.
+MODEL_PARAMS ?= build/signoff/taplog/spec/model
+model-curves:
+	$(PYTHON) -m taplog.model_curves --params $(MODEL_PARAMS) --out build/model
+
+datasheet:
+	$(PYTHON) -m taplog.datasheet --signoff build/signoff/taplog --model build/model --out doc/plots
 
 clean:
 	rm -rf build

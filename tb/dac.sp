@@ -169,6 +169,7 @@ end
 
 * Sample the ramp at the end of every code cycle.
 linearize v(ramp) v(rfar) v(xdut.tap0) v(xdut.tap127)
+wrdata dac_staircase.dat v(rfar)
 let lsb = 4.33e-3
 let code_end = vector(128)
 let string_line = vector(128)
