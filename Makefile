@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
+.PHONY: all sizing rtl layout plot test check signoff frame logic crossings ramp-sigma crossings-periphery clean
 
 all: sizing rtl layout
 
@@ -50,6 +50,9 @@ test: check signoff
 frame: all
 	signoff sim $(CONFIG) frame --corner tt
 	grep -E '^(frame:|[a-z_]+ = )' build/signoff/taplog.sim.frame/spec/frame/tt/command.log
+
+logic:
+	$(PYTHON) tb/logic/run.py
 
 crossings: all
 	$(PYTHON) -m taplog.crossings --out build/crossings --doc doc/crossings.rst

@@ -28,8 +28,9 @@ First review
      - blocks the test-mode row
      - The ramp counter holds while any request is pending in a test frame, so
        every pixel latches its own crossing code.
-     - Logic bench case with crossings at 81, 81, 81, 80; the ``testmode``
-       bench.
+     - Logic bench test frames on the model's pixels, with TBUS levels that
+       put all four at 81 (four requests in one cycle) and that put three at
+       81 and one at 80; the ``testmode`` bench.
    * - R2
      - A locked pixel shorts PD to VSS while its test switch still ties PD to
        TBUS, pulling the forced level of the other pixels down.
@@ -62,7 +63,8 @@ First review
      - risks frame rows at slow
      - One flip-flop per request, latency at most 3, the crossing code is
        stored; ramp top within 1% low.
-     - Logic bench cases with crossings up to code 127. The frame bench at
+     - Logic bench cases with photocurrents placed at every code up to 127,
+       alone and four equal, on the model's pixels. The frame bench at
        slow on the extracted cluster reads 10 uA at code 121, in CI. The frame
        at slow with IREF scaled by 0.99, outside CI, stopped in ngspice at
        468.4 us, before the 10 uA pixel's code (``doc/crossings.rst``, pending).
@@ -100,7 +102,8 @@ First review
      - blocks frame reads with two pixels in a row
      - After every ACK edge the controller ignores the synchronised request
        lines for one cycle.
-     - Logic bench case with two pixels in one row at codes 40 and 48.
+     - Logic bench case with two pixels of one row placed at codes 40 and 48
+       through their photocurrents, on the model's pixels.
    * - R10
      - CMPEN rising makes 128 comparators inject up to 1.7 pC into RAMP, and a
        weak output stage lets RAMP jump to 0.2 V, firing every dim pixel.
@@ -126,7 +129,8 @@ First review
        13 to 40 pixels per ramp.
      - product limit
      - The datasheet states the readout rate; the IP is the 2x2 cluster.
-     - Logic bench throughput case.
+     - Logic bench throughput case, four model pixels at code 66 (cycles per
+       read, row change and read latency in the README).
    * - R13
      - A minimum inverter at fast, 70 C leaks 0.3 to 1 nA, against 200 pA for
        a whole locked pixel.
@@ -155,8 +159,9 @@ Second review
      - The controller stores, for every pixel served from a row, the code at
        which that row's request rose, so equal crossings read equal codes.
        Pixels still waiting when CMPEN falls are lost.
-     - Logic bench cases at four equal crossings at codes 66 and 119. The loss
-       at code 119 is still open (pending).
+     - Logic bench cases at four equal crossings on the model's pixels, at
+       code 66 and at every code from 100 to 127. Four at 119 are all read
+       since the burst read (R21).
    * - 2
      - The test-mode bench starting a few codes below the forced level clips an
        early trip to the start code, so it can pass with any early shift.
@@ -266,11 +271,12 @@ each. Figures come from ``signoff sim`` runs of the schematic.
        acknowledged row at once, samples the request lines on the falling
        edge, and needs no idle cycle after an acknowledge
        (``doc/notes/burst-read.rst``).
-     - Logic bench: four equal crossings at every code from 100 to 127 (all
-       read up to 124, or 123 at a 500 ns decision delay), two pixels of one
-       row one code apart. The whole-circuit frame at slow with four 10 uA
-       pixels on the extracted cluster, run outside CI, reads all four once
-       at code 121, latched in cycles 507 to 510 (``doc/crossings.rst``).
+     - Logic bench on the model's pixels: four equal crossings at every code
+       from 100 to 127 (all read up to 124, or 123 at a 450 or 500 ns decision
+       delay), two pixels of one row one code apart in a test frame. The
+       whole-circuit frame at slow with four 10 uA pixels on the extracted
+       cluster, run outside CI, reads all four once at code 121, latched in
+       cycles 507 to 510 (``doc/crossings.rst``).
 
 Reading review of the burst read
 --------------------------------

@@ -97,6 +97,13 @@ Run one frame at typical and print the four codes:
 make frame
 ```
 
+Run the readout controller's logic bench in Icarus (about 20 s, see
+[Logic bench](#logic-bench)):
+
+```
+make logic
+```
+
 Pass the tests (unit tests of the measurement code, then `signoff run` on each
 configuration in `signoff/`):
 
@@ -211,13 +218,114 @@ out one read a cycle from a one-entry queue, which serves the two columns of
 this cluster, so a wider array would need a wider port or a deeper queue. The
 IP is the 2x2 cluster.
 
+A pixel that fires while another pixel of its row still holds the row line, or
+before the controller has seen that line released at a clock edge, is read with
+the code at which the line fell. In the logic bench that code lies one to three
+codes below its own crossing.
+
+## Logic bench
+
+The logic bench runs `rtl/readout_ctrl.sv` in Icarus with the real-number
+model's own modules around it (`tb/logic/model_array.sv`). Four `taplog_pixel`
+instances hold the diode nodes, comparators, fire and lock latches and request
+pulls, `taplog_request` wires the row and column lines, and `taplog_ramp` is
+driven by the controller's code. You run it with `make logic`, which calls
+`python3 tb/logic/run.py` as sign-off does, and its logs go to `build/logic/`.
+
+Every case places each pixel at a code c. In a normal frame the pixel gets the
+photocurrent whose settled node lies half a code below the level at which code c
+passes it, from the diode equation inverted:
+
+```
+Iph = IS (exp(V / n Vt) - 1) + Ileak,   V = 0.05 V + (c - 0.5) * 4.33 mV - offset
+```
+
+In a test frame the pixel's TBUS input is forced to V instead. Each pixel has its
+own TBUS input in the bench, so one test frame can hold unequal levels, such as a
+pixel that crosses one code low. A pixel that must not cross gets 100 uA (a node
+of 0.645 V) or 0.70 V on its bus, both above the ramp's top.
+
+| parameter | value |
+|---|---|
+| n Vt | 35 mV |
+| IS | 1 pA |
+| node leakage | 10 pA |
+| node capacitance | 100 fF |
+| CMPEN kick | 0 V |
+| ramp | 0.05 V and 0.55 V / 127 a code |
+| diode time step | 250 ns |
+
+The model's pixel does not pass the diode's time step on, so the bench sets it
+with a defparam. The node's update is exact for a constant current over a step,
+and the model's own 5 ns step would cost about a second of Icarus time a frame.
+
+Every case runs at five timing sets. L is the latency from the crossing cycle to
+the latch of a lone pixel, in cycles.
+
+| set | decision (ns) | line fall / rise (ns) | lock (ns) | ACK_COL falls late by (ns) | offset (mV) | L |
+|---|---|---|---|---|---|---|
+| nominal | 300 | 100 / 300 | 20 | 0 | 2 | 1 |
+| fast | 20 | 10 / 40 | 5 | 0 | -2 | 1 |
+| slow | 450 | 100 / 300 | 50 | 0 | 4 | 2 |
+| limit | 500 | 100 / 300 | 50 | 0 | 5 | 2 |
+| skew | 300 | 100 / 300 | 0.1 | 1 | 0 | 1 |
+
+The expected code of a pixel comes from the model, never from the controller. It
+is the first code at which the model's ramp exceeds the model's node by the
+offset while CMPEN is high. A pixel that crosses at any code other than the one
+it was placed at fails, which catches a placement that no longer fits the model.
+Every crossing pixel must then be read exactly once with its expected code, and
+the readback must agree. Every other difference counts in `failures`, except two
+limits of the readout, which are listed and counted apart:
+
+- A row that can't be read before CMPEN falls loses its reads. The sweep of four
+  equal crossings counts them in `equal_lost` and `equal_unserved`.
+- In a normal frame, a pixel read with the code at which its row line fell
+  counts in `row_code_reads`. The bench takes that code from the model's line and
+  ramp, and accepts it only below the pixel's own crossing.
+
+| case | frames |
+|---|---|
+| four separated crossings at 38, 93, 107 and 66, with their latency | normal |
+| start code 76 and all four at 81, then (1,1) at 80 and the others at 81 (review R1), then one row at 81 and 82 | test |
+| (1,1) deciding in 1.6 us at 81, alone and with the other three at 81 | test |
+| TESTEN set apart from the test-frame input, both ways | normal and test |
+| a lone pixel at 124, 125, 126 and 127, then one pixel at each of them | normal |
+| four at 123 and four at 124, each followed straight away by a test frame | normal and test |
+| one row at 40 and 48 (R9), then at 40 and each code from 41 to 60 | normal |
+| (1,0) firing 495 ns into the burst of (0,0), its row line falling in 2 ns and its column line in 7 ns | normal |
+| four at 66 (readout rate, R12), then (0,0) and (0,1) at 119 | normal |
+| four at each code from 100 to 127 (R5, R21) | normal |
+| reset during a two-column burst, then (1,0) alone at 55 | normal |
+
+The two cases with a pixel of its own delays are built as images of their own
+(case groups `late_decision` and `late_fire` in `run.py`). Unknown outputs are
+counted from each reset to the end of the next frame. A run of `make logic`
+gives the figures below, each the worst over the timing sets, and failures and
+unknown outputs summed over them.
+
+| figure | meaning | value |
+|---|---|---|
+| failures | differences from the expected reads, over every set | 0 |
+| unknown_outputs | unknown controller output bits after reset, over every set | 0 |
+| row_code_reads | listed reads at the row's code | 5 |
+| equal_119_lost | reads lost of four at 119 | 0 |
+| equal_lost, equal_unserved | listed reads lost of four equal crossings from 100 to 127 | 12, 12 |
+| equal_top_code | highest code at which four equal crossings are all read | 123 (124 at L = 1) |
+| cycles_per_read | cycles between reads of one burst | 1 |
+| cycles_row_change | cycles from one row's burst to the next | 2 |
+| read_latency | cycles from the crossing to the first latch of four at 66 | 2 (1 at L = 1) |
+
+The planted fault `tests/faults/code_at_latch.patch`, which latches the ramp's
+code in place of the row's crossing code, gives 845 failures.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | readout controller and its co-simulation wrapper |
-| tb/ | ngspice benches, the bench photodiode, the array load, the logic bench and the crossing configuration |
+| tb/ | ngspice benches, the bench photodiode, the array load, the logic bench around the model's pixels and the crossing configuration |
 | layout/ | the cluster's layout script and its picture script |
 | flow/ | OpenROAD flow script and settings for the controller |
 | taplog/ | sizing tables, code extraction, slope fit, the test-mode bench, the crossing runs and the CPU summary |
