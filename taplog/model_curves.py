@@ -42,16 +42,17 @@ def crossing_current(params, code):
 
 def transfer(image, currents):
     """Code of each photocurrent, four pixels a frame, from shorted diodes."""
+    # Spread each frame's four points a quarter of the sweep apart, because a
+    # pixel that crosses a code after its row-mate is read at the row's code.
     codes = {}
-    for first in range(0, len(currents), 4):
-        group = list(currents[first:first + 4])
-        while len(group) < 4:
-            group.append(group[-1])
+    frames = math.ceil(len(currents) / 4)
+    for first in range(frames):
+        picked = list(currents[first::frames])
+        group = picked + [picked[-1]] * (4 - len(picked))
         reads = rnm.codes_by_pixel(rnm.run_frame(image, group))
-        for index, current in enumerate(group[:len(currents[first:first + 4])]):
-            pixel = rnm.PIXELS[index]
-            codes[current] = reads.get(pixel)
-        print(f"model: transfer {first + 4} of {len(currents)}", flush=True)
+        for index, current in enumerate(picked):
+            codes[current] = reads.get(rnm.PIXELS[index])
+        print(f"model: transfer frame {first + 1} of {frames}", flush=True)
     return codes
 
 

@@ -67,13 +67,13 @@ empty by then. An asynchronous reset clears the queue.
 
 The readback (pixel_code, pixel_valid, pixel_reads) is written for every
 column at the burst edge and cleared when the next ramp starts, at the end of
-cycle 0 in a test frame and at the start of cycle 384 in a normal frame.
+cycle 1 in a test frame and at the start of cycle 384 in a normal frame.
 
 The frame's last edge (the end of cycle 511) can still read a burst. It drops
 every acknowledge and raises no ACK_COL, because PXRST clears the pixels in
 cycle 0. The read port then strobes that burst in cycle 0 of the next frame
-and its queued second read in cycle 1. Take the readback during cycle 0 if a
-test frame follows.
+and its queued second read in cycle 1. Take the readback during cycle 0 or 1
+if a test frame follows.
 
 Stored code
 -----------

@@ -736,7 +736,7 @@ module readout_ctrl_tb;
     $display("case %s: %0d reads, latched in cycles%s", case_name, got.size(), latch_list());
 
     // Bursts on the frame's last edges, each followed straight away by a
-    // test frame that clears the readback at the end of its first cycle
+    // test frame that clears the readback at the end of its second cycle
     for (int c = 123; c <= 124; c++) begin
       case_name = $sformatf("four at %0d before a test frame", c);
       chain_frame(1, 76, 1, 81, 81, 81, 81);
