@@ -15,6 +15,8 @@ CORNERS = ("tt", "slow", "fast")
 CLOCK_PS = 1_000_000
 FIRST_EDGE_PS = 500_000
 RAMP_CYCLE = 384
+# the frame bench's photocurrents, pixel (0,0), (1,0), (0,1), (1,1)
+FRAME_CURRENTS = (100e-12, 10e-9, 1e-6, 10e-6)
 
 
 def load_params(path):
@@ -114,6 +116,8 @@ def main(argv=None):
             writer.writeheader()
             writer.writerows(rows)
         results[corner] = summary(codes, rows)
+        frame = rnm.codes_by_pixel(rnm.run_frame(image, list(FRAME_CURRENTS)))
+        results[corner]["frame_codes"] = [frame.get(pixel) for pixel in rnm.PIXELS]
         print(f"model: {corner} {results[corner]}", flush=True)
     (out / "summary.json").write_text(json.dumps(results, indent=1))
     unread = {corner: result["unread"] for corner, result in results.items() if result["unread"]}
