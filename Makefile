@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
+.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery tester clean
 
 all: sizing rtl layout
 
@@ -60,6 +60,19 @@ ramp-sigma:
 crossings-periphery:
 	signoff sim tests/cases/periphery-crossings.toml bias dac aer -j 2 --out build/crossings_periphery \
 	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
+
+# test frames at the tester's levels, each level a run of its own at slow, 0 C and 70 C
+TESTER_LEVELS ?= 0.20 0.40 0.55
+TESTER_SAMPLES ?= 40
+
+tester: all
+	@mkdir -p build/tester; for level in $(TESTER_LEVELS); do \
+	  echo "tester: TBUS at $$level V, $(TESTER_SAMPLES) samples at slow, 0 C and 70 C, log in build/tester/level-$$level.log"; \
+	  TAPLOG_TEST_LEVEL=$$level signoff sim $(CONFIG) testmode --corner slow --samples $(TESTER_SAMPLES) --at temp=0,70 \
+	    -j 2 --out build/tester/level-$$level > build/tester/level-$$level.log 2>&1; \
+	  echo "tester: signoff sim ended with status $$?"; \
+	done
+	$(PYTHON) -m taplog.tester --doc doc/tester-table.rst $(addprefix build/tester/level-,$(TESTER_LEVELS))
 
 clean:
 	rm -rf build

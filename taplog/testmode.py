@@ -14,14 +14,21 @@ from taplog.codes import WaveformError, codes_by_pixel, extract_reads, load_wave
 from taplog.corners import PDK_ROOT, ngspice_env
 
 PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
-FORCED_V = 0.40
+LEVEL_V = 0.40
+LEVEL_VARIABLE = "TAPLOG_TEST_LEVEL"
+RAMP_BOTTOM_V = 0.05
 LSB_V = 0.55 / 127
-# The mismatch-free frame crosses at 82 at slow, 0 C and at 79 at 70 C, and every code below the
-# crossing costs two cycles of the whole circuit. A measured frame that fires at its start code
-# fails, so a margin too small shows as a failed run, never as a pass.
-FIRST_START = 77
+# At 0.40 V the mismatch-free frame crosses at 82 at slow, 0 C and at 79 at 70 C, and every code
+# below the crossing costs two cycles of the whole circuit. A measured frame that fires at its
+# start code fails, so a margin too small shows as a failed run, never as a pass.
+FIRST_MARGIN = 4
 MARGIN = 4
 SPAN = 6
+# Above about 0.45 V the dark diodes draw microamperes forward through the test switches, so the
+# node sits well under the bus (0.55 V reads about 0.50 V at 0 C and 0.42 V at 70 C). A
+# mismatch-free frame that fires at its start code is therefore run again from lower codes.
+STEP_DOWN = 16
+FIRST_TRIES = 4
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -48,6 +55,29 @@ def reference_key(nominal_text, netlist_text, inputs):
         digest.update(data)
         digest.update(b"\0")
     return digest.hexdigest()[:20]
+
+
+def level_code(level):
+    """Ideal ramp code of a forced level, failing outside the ramp."""
+    code = round((level - RAMP_BOTTOM_V) / LSB_V)
+    if not 0 <= code <= 127:
+        raise ForcedFrameError(f"a level of {level} V lies outside the ramp's 0.05 to 0.60 V")
+    return code
+
+
+def first_start(level, margin=FIRST_MARGIN):
+    """Start code of the mismatch-free frame, a few codes below the level's ideal code."""
+    return max(level_code(level) - margin, 0)
+
+
+def parse_level(text):
+    """Forced level in volts from the command line or the environment, failing on garbage."""
+    try:
+        level = float(text)
+    except (TypeError, ValueError):
+        raise ForcedFrameError(f"the forced level {text!r} is not a number of volts") from None
+    level_code(level)
+    return level
 
 
 def start_code(nominal_codes, margin=MARGIN):
@@ -88,7 +118,7 @@ def lock_nodes(netlist_text):
     return [f"v(xtop.xcl.xp{column}{row}{separator}lq)" for column, row in PIXELS]
 
 
-def deck_text(header, netlist, root, start, cycles, locks):
+def deck_text(header, netlist, root, start, cycles, locks, level=LEVEL_V):
     """A test frame on the whole circuit with every pixel forced through the tester bus."""
     bits = "\n".join(f"VSC{b} sc{b}s 0 {{{(start >> b) & 1}*vdd}}\nRSC{b} sc{b}s sc{b} 1k" for b in range(7))
     stop_us = cycles + 1
@@ -122,8 +152,8 @@ VTE tes 0 {{vdd}}
 RTE tes test_enable 1k
 {bits}
 
-* tester bus at {FORCED_V} V through the tester's source impedance
-VTB tbs 0 {FORCED_V}
+* tester bus at {level:g} V through the tester's source impedance
+VTB tbs 0 {level:g}
 RTB tbs tbus 100
 
 * dark photodiodes
@@ -157,7 +187,7 @@ wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc
 """
 
 
-def run_frame(folder, name, header, netlist, root, start, top):
+def run_frame(folder, name, header, netlist, root, start, top, level=LEVEL_V):
     """Simulate one test frame and return its reads and the tester bus at each."""
     run = pathlib.Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
@@ -172,8 +202,8 @@ def run_frame(folder, name, header, netlist, root, start, top):
     link.symlink_to(compiled)
     deck = run / "frame.sp"
     locks = lock_nodes(pathlib.Path(netlist).read_text())
-    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top), locks))
-    print(f"testmode: {name} frame from code {start}", flush=True)
+    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top), locks, level))
+    print(f"testmode: {name} frame at {level:g} V from code {start}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
                             env=ngspice_env())
     log = result.stdout + result.stderr
@@ -209,11 +239,24 @@ def header_includes(header_text):
     return [path.read_bytes() for path in paths]
 
 
-def shared_nominal(root, nominal_text, netlist, first_start, top):
+def nominal_frames(folder, nominal_text, netlist, root, start, top, level, tries=FIRST_TRIES):
+    """Codes of the mismatch-free frame, started lower while any pixel fires at its start code."""
+    starts = [max(start - attempt * STEP_DOWN, 0) for attempt in range(tries)]
+    for attempt, start in enumerate(starts):
+        name = "nominal" if attempt == 0 else f"nominal-from-{start}"
+        reads, _ = run_frame(folder, name, nominal_text, netlist, root, start, top, level)
+        codes = codes_by_pixel(reads)
+        if start == 0 or not any(codes.get(pixel, start + 1) <= start for pixel in PIXELS):
+            return frame_codes(reads, start)
+        print(f"testmode: the mismatch-free frame fired at its start code {start}", flush=True)
+    raise ForcedFrameError(f"the mismatch-free frame fired at its start code from each of {starts}")
+
+
+def shared_nominal(root, nominal_text, netlist, first, top, level=LEVEL_V):
     """Mismatch-free codes, simulated by the first sample of a corner and read by the others."""
     netlist_text = pathlib.Path(netlist).read_text()
-    deck = deck_text("header.spice", "netlist.spice", root, first_start, frame_cycles(first_start, top),
-                     lock_nodes(netlist_text))
+    deck = deck_text("header.spice", "netlist.spice", root, first, frame_cycles(first, top),
+                     lock_nodes(netlist_text), level)
     key = reference_key(nominal_text, netlist_text,
                         deck_inputs(root) + header_includes(nominal_text) + [deck.encode()])
     folder = root / "build" / "testmode" / f"nominal-{key}"
@@ -222,26 +265,29 @@ def shared_nominal(root, nominal_text, netlist, first_start, top):
         fcntl.flock(lock, fcntl.LOCK_EX)
         result = folder / "codes.json"
         simulated = not result.exists()
+        logs = None
         if not simulated:
             print(f"testmode: mismatch-free frame read from {folder}", flush=True)
             stored = json.loads(result.read_text())
         else:
             (folder / "netlist.spice").write_text(netlist_text)
             try:
-                reads, _ = run_frame(folder, "nominal", nominal_text, folder / "netlist.spice", root,
-                                     first_start, top)
-                stored = {"codes": [[c, r, k] for (c, r), k in frame_codes(reads, first_start).items()]}
+                codes = nominal_frames(folder, nominal_text, folder / "netlist.spice", root, first, top, level)
+                stored = {"codes": [[c, r, k] for (c, r), k in codes.items()]}
             except (ForcedFrameError, WaveformError) as failure:
                 stored = {"error": str(failure)}
+            logs = sorted(folder.glob("nominal*/frame.log"))
             result.write_text(json.dumps(stored))
     if "error" in stored:
         raise ForcedFrameError(f"mismatch-free frame in {folder}: {stored['error']}")
-    return {(column, row): code for column, row, code in stored["codes"]}, (folder / "nominal" if simulated else None)
+    return {(column, row): code for column, row, code in stored["codes"]}, logs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Test-frame code error against the mismatch-free circuit.")
-    parser.add_argument("--first-start", type=int, default=FIRST_START)
+    parser.add_argument("--level", default=os.environ.get(LEVEL_VARIABLE, str(LEVEL_V)),
+                        help=f"forced level on TBUS in volts (default ${LEVEL_VARIABLE}, else {LEVEL_V})")
+    parser.add_argument("--first-start", type=int, help="start code of the mismatch-free frame")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -256,25 +302,36 @@ def main(argv=None):
         print("testmode: the header carries no mismatch sections, so this is no sample", file=sys.stderr)
         return 2
 
+    # name the run first, so that a failed one can be told apart
+    where = f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} at {os.environ.get('SIGNOFF_TEMP', 'unknown')} C"
+    print(f"testmode: {where}, seed {os.environ.get('SIGNOFF_SEED', 'unknown')}, TBUS forced to {args.level} V",
+          flush=True)
+
     try:
-        forced_code = round((FORCED_V - 0.05) / LSB_V)
-        nominal, simulated = shared_nominal(root, nominal_header(header), netlist, args.first_start, forced_code)
-        if simulated is not None:
-            # keep the log with this sample, so that the run's CPU summary counts the frame once
-            (pathlib.Path(folder) / "nominal").mkdir(exist_ok=True)
-            shutil.copy(simulated / "frame.log", pathlib.Path(folder) / "nominal" / "frame.log")
+        level = parse_level(args.level)
+        first = first_start(level) if args.first_start is None else args.first_start
+        nominal, logs = shared_nominal(root, nominal_header(header), netlist, first, level_code(level), level)
+
+        # keep the logs with this sample, so that the run's CPU summary counts each frame once
+        for log in logs or []:
+            (pathlib.Path(folder) / log.parent.name).mkdir(exist_ok=True)
+            shutil.copy(log, pathlib.Path(folder) / log.parent.name / "frame.log")
+
         start = start_code(nominal)
-        reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()))
+        reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()), level)
+
+        # print every read before judging them, so that a failed frame still shows them
+        for read in reads:
+            tbus = float(waves["tbus"][abs(waves["time"] - read.time).argmin()]) if "tbus" in waves else float("nan")
+            print(f"testmode: pixel ({read.column},{read.row}) code {read.code}, "
+                  f"mismatch-free {nominal.get((read.column, read.row), 'none')}, TBUS {tbus * 1000:.1f} mV")
+
         codes = frame_codes(reads, start)
         error = code_error(codes, nominal)
     except (ForcedFrameError, WaveformError) as failure:
         print(f"testmode: {failure}", file=sys.stderr)
         return 1
 
-    for read in reads:
-        tbus = float(waves["tbus"][abs(waves["time"] - read.time).argmin()]) if "tbus" in waves else float("nan")
-        print(f"testmode: pixel ({read.column},{read.row}) code {read.code}, "
-              f"mismatch-free {nominal[(read.column, read.row)]}, TBUS {tbus * 1000:.1f} mV")
     print(f"start_code = {start}")
     print(f"code_error_lsb = {error}")
     return 0

@@ -137,3 +137,91 @@ def test_header_includes_key_the_frame(tmp_path):
     cell.unlink()
     with pytest.raises(ForcedFrameError):
         header_includes(header)
+
+
+def test_level_code_and_first_start():
+    print("the start code follows the level: 77 at 0.40 V as before, lower and higher levels move it")
+    from taplog.testmode import first_start, level_code
+    assert level_code(0.40) == 81 and first_start(0.40) == 77
+    assert level_code(0.20) == 35 and first_start(0.20) == 31
+    assert level_code(0.55) == 115 and first_start(0.55) == 111
+    assert first_start(0.06) == 0
+    with pytest.raises(ForcedFrameError):
+        level_code(0.70)
+    with pytest.raises(ForcedFrameError):
+        level_code(0.0)
+
+
+def test_level_is_parsed_or_fails():
+    print("a level is read in volts; garbage, an empty string or a level off the ramp fails")
+    from taplog.testmode import parse_level
+    assert parse_level("0.55") == pytest.approx(0.55)
+    assert parse_level("0.2") == pytest.approx(0.20)
+    for text in ("", "0.4V", "four", None, "-0.2", "1.0"):
+        with pytest.raises(ForcedFrameError):
+            parse_level(text)
+
+
+def test_deck_forces_the_level():
+    print("the deck drives TBUS at the level asked, 0.4 V when none is given")
+    from taplog.testmode import deck_text
+    locks = [f"v(l{n})" for n in range(4)]
+    assert "\nVTB tbs 0 0.4\n" in deck_text("h", "n", "/root", 77, 40, locks)
+    deck = deck_text("h", "n", "/root", 31, 40, locks, 0.2)
+    assert "\nVTB tbs 0 0.2\n" in deck and "VTB tbs 0 0.4" not in deck
+    assert "VSC4 sc4s 0 {1*vdd}" in deck and "VSC5 sc5s 0 {0*vdd}" in deck and deck.count("{1*vdd}") == 5
+
+
+def test_nominal_frame_starts_lower_after_an_early_fire(tmp_path, monkeypatch):
+    print("a mismatch-free frame that fires at its start code runs again sixteen codes lower")
+    import taplog.testmode as testmode
+    node = {(0, 0): 104, (1, 0): 103, (0, 1): 105, (1, 1): 104}
+    starts = []
+
+    def frame(folder, name, header, netlist, root, start, top, level):
+        starts.append(start)
+        return reads({pixel: max(code, start) for pixel, code in node.items()}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    assert testmode.nominal_frames(tmp_path, "", "n", tmp_path, 111, 115, 0.55) == node
+    assert starts == [111, 95]
+
+
+def test_nominal_frame_gives_up_after_its_tries(tmp_path, monkeypatch):
+    print("a frame that fires at its start code every time fails after four starts, the last one included")
+    import taplog.testmode as testmode
+    starts = []
+
+    def frame(folder, name, header, netlist, root, start, top, level):
+        starts.append(start)
+        return reads({pixel: start for pixel in testmode.PIXELS}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    with pytest.raises(ForcedFrameError, match="start code"):
+        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)
+    assert starts == [77, 61, 45, 29]
+
+
+def test_nominal_frame_one_pixel_early_is_enough(tmp_path, monkeypatch):
+    print("one early pixel, whichever it is, sends the frame lower; a missing pixel fails at once")
+    import taplog.testmode as testmode
+    for early in testmode.PIXELS:
+        starts = []
+
+        def frame(folder, name, header, netlist, root, start, top, level):
+            starts.append(start)
+            codes = {pixel: 80 for pixel in testmode.PIXELS}
+            if start == 77:
+                codes[early] = 77
+            return reads(codes), {}
+
+        monkeypatch.setattr(testmode, "run_frame", frame)
+        assert testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)[early] == 80
+        assert starts == [77, 61]
+
+    def missing(folder, name, header, netlist, root, start, top, level):
+        return reads({(0, 0): 80, (1, 0): 80, (0, 1): 80}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", missing)
+    with pytest.raises(ForcedFrameError, match="not read"):
+        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)

@@ -1,0 +1,2 @@
+* slow sample 4
+.option seed=4

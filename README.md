@@ -80,6 +80,23 @@ That configuration ended with SIGNOFF PASS.
 ngspice (`doc/notes/testmode-stops.rst`), and the real-number model and its
 row are release three and are not built yet. Both stand on the pending list.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/`. The faults check of `signoff run`
+applies it to a copy of the project, and the copy must fail the check named
+below.
+
+| fault | slip | fails |
+|---|---|---|
+| `code_at_latch` | the controller stores the ramp code at the latch instead of the crossing code | the logic bench |
+| `bias_kick_unwired` | the start-up kick drains its own gate net instead of the core gate | bias start-up |
+| `second_stage_starved` | the comparator's second-stage source XM6 is 20 um long instead of 2 um, in the schematic and the layout alike | decision delay at slow (1333 ns on the extracted cluster, against 274 ns) |
+| `layout_missing_via` | no via from each PD track to its PD area | the cluster's LVS |
+
+`second_stage_starved` moves the decision delay, one of the figures that the
+real-number model takes. Its XM6 carries about 5 nA at slow, 0 C, instead of
+43 nA.
+
 ## Set-up
 
 The project needs the tools installed on this machine: ngspice 45 with the IHP
@@ -104,7 +121,7 @@ configuration in `signoff/`):
 make test
 ```
 
-Three longer runs stay outside CI. Each writes its results into `doc/`,
+Four longer runs stay outside CI. Each writes its results into `doc/`,
 failures included:
 
 | target | what it runs | results |
@@ -112,6 +129,7 @@ failures included:
 | `make crossings` | the delay bench at eight corner crossings, and whole-circuit frames at slow with unequal supplies, with IREF scaled by 0.99 and with four 10 uA pixels (`tb/crossings.toml`) | `doc/crossings.rst` |
 | `make crossings-periphery` | the bias, dac and aer benches at four process, supply and passive crossings | `doc/crossings-periphery.rst` |
 | `make ramp-sigma` | 40 bias and ramp DAC mismatch samples at slow, the ramp's sigma at code 81 | `doc/ramp-sigma.rst` |
+| `make tester` | the test-mode bench with TBUS at 0.20, 0.40 and 0.55 V, 40 samples at slow, 0 C and 70 C (`TESTER_SAMPLES` sets the count) | `doc/tester-table.rst` |
 
 ## Blocks
 
@@ -220,7 +238,7 @@ IP is the 2x2 cluster.
 | tb/ | ngspice benches, the bench photodiode, the array load, the logic bench and the crossing configuration |
 | layout/ | the cluster's layout script and its picture script |
 | flow/ | OpenROAD flow script and settings for the controller |
-| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench, the crossing runs and the CPU summary |
+| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench and its tester windows, the crossing runs and the CPU summary |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
