@@ -9,7 +9,8 @@ PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
 HEADLINE = re.compile(r"^testmode: (\S+) at ([-0-9.]+) C, seed (\d+), TBUS forced to ([0-9.]+) V$")
 READ = re.compile(r"^testmode: pixel \((\d),(\d)\) code (\d+), mismatch-free (\d+|none), TBUS ([-0-9.na]+) mV$")
 FOLDER = re.compile(r"_temp_([-0-9.]+)_sample_(\d+)$")
-PROGRESS = re.compile(r"( frame at \S+ V from code \d+| frame read from |fired at its start code \d+)$|read from ")
+NOMINAL = re.compile(r"^testmode: mismatch-free codes (.*)$")
+PROGRESS = re.compile(r"( frame at \S+ V from code \d+|fired at its start code \d+)$|frame read from |mismatch-free codes ")
 ERROR = re.compile(r"^code_error_lsb = (\d+)$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
@@ -67,6 +68,10 @@ def parse_sample(folder):
 
     # collect the reads and the mismatch-free code of each pixel
     for line in lines:
+        quoted = NOMINAL.match(line)
+        if quoted:
+            for column, row, code in re.findall(r"\((\d),(\d)\) (\d+)", quoted.group(1)):
+                sample.nominal[(int(column), int(row))] = int(code)
         match = READ.match(line)
         if match:
             pixel = (int(match.group(1)), int(match.group(2)))

@@ -24,8 +24,8 @@ LSB_V = 0.55 / 127
 FIRST_MARGIN = 4
 MARGIN = 4
 SPAN = 6
-# Above about 0.45 V the dark diodes draw microamperes forward through the test switches, so the
-# node sits well under the bus (0.55 V reads about 0.50 V at 0 C and 0.42 V at 70 C). A
+# Near the top of the ramp the dark diodes draw microamperes forward through the test switches,
+# so the node sits well under the bus (0.55 V holds it near 0.50 V at 0 C and 0.43 V at 70 C). A
 # mismatch-free frame that fires at its start code is therefore run again from lower codes.
 STEP_DOWN = 16
 FIRST_TRIES = 4
@@ -311,6 +311,8 @@ def main(argv=None):
         level = parse_level(args.level)
         first = first_start(level) if args.first_start is None else args.first_start
         nominal, logs = shared_nominal(root, nominal_header(header), netlist, first, level_code(level), level)
+        print("testmode: mismatch-free codes " + ", ".join(f"({c},{r}) {nominal[(c, r)]}" for c, r in PIXELS),
+              flush=True)
 
         # keep the logs with this sample, so that the run's CPU summary counts each frame once
         for log in logs or []:

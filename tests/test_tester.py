@@ -35,6 +35,14 @@ def test_spread_takes_lowest_and_highest_in_both_orders():
     assert result["failed"] == [(3, "stopped in ngspice")]
 
 
+def test_mismatch_free_codes_come_from_a_failed_run_too():
+    print("a run that stopped still gives the mismatch-free codes that it quoted")
+    stopped = [sample for sample in read_run(CASE) if (sample.temp, sample.seed) == (0.0, 3)]
+    result = spread(stopped)
+    assert result["nominal"] == {(0, 0): 104, (1, 0): 104, (0, 1): 104, (1, 1): 104}
+    assert result["ran"] == 0 and result["lowest"] == {} and result["worst"] is None
+
+
 def test_failed_runs_stay_out_of_the_spread():
     print("a pixel read twice or a run with a pixel missing counts as failed, not in the window")
     result = spread(by_temp(read_run(CASE), 70.0))

@@ -241,4 +241,4 @@ IP is the 2x2 cluster.
 | taplog/ | sizing tables, code extraction, slope fit, the test-mode bench and its tester windows, the crossing runs and the CPU summary |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, tester procedure and design notes |
