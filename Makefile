@@ -5,7 +5,7 @@ CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sizing rtl layout plot test check signoff frame logic crossings ramp-sigma \
-	crossings-periphery model-curves datasheet clean
+	crossings-periphery model-curves datasheet tester clean
 
 all: sizing rtl layout
 
@@ -72,6 +72,19 @@ model-curves:
 
 datasheet:
 	$(PYTHON) -m taplog.datasheet --signoff build/signoff/taplog --model build/model --out doc/plots
+
+# test frames at the tester's levels, each level a run of its own at slow, 0 C and 70 C
+TESTER_LEVELS ?= 0.20 0.40 0.55
+TESTER_SAMPLES ?= 40
+
+tester: all
+	@mkdir -p build/tester; for level in $(TESTER_LEVELS); do \
+	  echo "tester: TBUS at $$level V, $(TESTER_SAMPLES) samples at slow, 0 C and 70 C, log in build/tester/level-$$level.log"; \
+	  TAPLOG_TEST_LEVEL=$$level signoff sim $(CONFIG) testmode --corner slow --samples $(TESTER_SAMPLES) --at temp=0,70 \
+	    -j 2 --out build/tester/level-$$level > build/tester/level-$$level.log 2>&1; \
+	  echo "tester: signoff sim ended with status $$?"; \
+	done
+	$(PYTHON) -m taplog.tester --doc doc/tester-table.rst $(addprefix build/tester/level-,$(TESTER_LEVELS))
 
 clean:
 	rm -rf build

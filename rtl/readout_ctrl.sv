@@ -94,9 +94,10 @@ module readout_ctrl (
       cmpen_next = ramp_window;
       code_next = ramp_window ? ramp_code : 7'd0;
     end else if (pxrst) begin
-      // Leave the diode node one cycle with both of its switches open before
-      // the comparators enable, so that CMPEN's kick lands on a floating node
-      // as in a normal frame, and a bench can set the node in that cycle.
+      // Leave one cycle between PXRST and CMPEN. With TESTEN low the diode
+      // node then floats before the comparators enable, so that CMPEN's kick
+      // lands on a floating node as in a normal frame and a bench can set the
+      // node in that cycle. With TESTEN high the node settles on TBUS.
       settle_next = 1'b1;
     end else if (settle) begin
       cmpen_next = 1'b1;
