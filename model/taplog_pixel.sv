@@ -10,7 +10,8 @@ module taplog_pixel #(
     parameter real KICK_V = 0.0,
     parameter real OFFSET_V = 0.0,
     parameter real DELAY_NS = 300.0,
-    parameter real LOCK_NS = 20.0
+    parameter real LOCK_NS = 20.0,
+    parameter real STEP_NS = 5.0
 ) (
     input  real  iph,
     input  real  vramp,
@@ -35,7 +36,8 @@ module taplog_pixel #(
 
   // Diode node, shorted in reset and once locked, on the test bus while TESTEN
   taplog_pd #(
-      .N_VT(N_VT), .IS_A(IS_A), .LEAK_A(LEAK_A), .CAP_F(CAP_F), .KICK_V(KICK_V)
+      .N_VT(N_VT), .IS_A(IS_A), .LEAK_A(LEAK_A), .CAP_F(CAP_F), .KICK_V(KICK_V),
+      .STEP_NS(STEP_NS)
   ) diode (
       .iph(iph),
       .shorted(pxrst || locked),

@@ -58,7 +58,8 @@ module model_array #(
 
     taplog_pixel #(
         .N_VT(N_VT), .IS_A(IS_A), .LEAK_A(LEAK_A), .CAP_F(CAP_F), .KICK_V(KICK_V),
-        .OFFSET_V(OFFSET_V), .DELAY_NS(DELAY_NS), .LOCK_NS(LOCK_NS)
+        .OFFSET_V(OFFSET_V), .DELAY_NS(DELAY_NS), .LOCK_NS(LOCK_NS),
+        .STEP_NS(NODE_STEP_NS)
     ) px (
         .iph(iph[i]),
         .vramp(vramp),
@@ -74,11 +75,6 @@ module model_array #(
         .column_pull(column_pull[i]),
         .vpd(vpd)
     );
-
-    // The pixel does not pass the diode's time step on. The node's update is
-    // exact for a constant current over a step, and the default 5 ns step
-    // costs about a second of Icarus time a frame.
-    defparam px.diode.STEP_NS = NODE_STEP_NS;
   end
 
   // Row and column request lines

@@ -273,9 +273,9 @@ of 0.645 V) or 0.70 V on its bus, both above the ramp's top.
 | ramp | 0.05 V and 0.55 V / 127 a code |
 | diode time step | 250 ns |
 
-The model's pixel does not pass the diode's time step on, so the bench sets it
-with a defparam. The node's update is exact for a constant current over a step,
-and the model's own 5 ns step would cost about a second of Icarus time a frame.
+The bench sets the diode's time step to 250 ns. The node's update is exact for
+a constant current over a step, and the model's own 5 ns step would cost about a
+second of Icarus time a frame.
 
 Every case runs at five timing sets. L is the latency from the crossing cycle to
 the latch of a lone pixel, in cycles.
