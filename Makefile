@@ -4,9 +4,9 @@ IVERILOG ?= iverilog
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
+.PHONY: all sizing rtl model layout plot test check signoff frame crossings ramp-sigma crossings-periphery clean
 
-all: sizing rtl layout
+all: sizing rtl model layout
 
 sizing: build/sizing/tt/gmid_nmos.csv
 
@@ -18,6 +18,12 @@ rtl: build/rtl/readout_ctrl.vvp
 build/rtl/readout_ctrl.vvp: rtl/readout_ctrl.sv rtl/readout_ctrl_cosim.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s readout_ctrl_cosim -o $@ rtl/readout_ctrl_cosim.sv rtl/readout_ctrl.sv
+
+model: build/model/taplog_model.vvp
+
+build/model/taplog_model.vvp: $(wildcard model/*.sv) rtl/readout_ctrl.sv
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -s taplog_model_tb -o $@ $^
 
 layout: build/layout/cluster.gds
 

@@ -47,9 +47,8 @@ module taplog_model_tb;
 
   // 1 MHz clock, rising edges at 0.5 us and every microsecond after
   always begin
-    #450 clk = 1'b1;
+    #500 clk = 1'b1;
     #500 clk = 1'b0;
-    #50;
   end
 
   // Print each read as the read port strobes it

@@ -1,4 +1,5 @@
 # Real-number model runs
+import json
 import math
 import pathlib
 import re
@@ -24,12 +25,31 @@ def check_parameters(params):
     unknown = [name for name in params if name not in PARAMETERS]
     if missing or unknown:
         raise ModelError(f"model parameters missing {missing}, unknown {unknown}")
-    bad = [name for name in PARAMETERS if not math.isfinite(float(params[name]))]
+    bad = []
+    for name in PARAMETERS:
+        try:
+            if not math.isfinite(float(params[name])):
+                bad.append(name)
+        except (TypeError, ValueError):
+            bad.append(name)
     if bad:
         raise ModelError(f"model parameters not finite: {bad}")
     for name in ("N_VT", "IS_A", "CAP_F", "STEP_V"):
         if float(params[name]) <= 0:
             raise ModelError(f"model parameter {name} = {params[name]} must be positive")
+
+
+def read_parameters(path):
+    """The model parameters from a parameter file that the model bench wrote."""
+    try:
+        record = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"can't read model parameters from {path}: {error}") from error
+    if not isinstance(record, dict):
+        raise ModelError(f"{path} does not hold a parameter record")
+    params = {name: record[name] for name in PARAMETERS if name in record}
+    check_parameters(params)
+    return params
 
 
 def compile_model(params, out):
