@@ -92,8 +92,12 @@ def idle_controls(acks=True):
 
 
 def reset_source():
-    return (f"VPX pxrst 0 pwl(0 0 0.5u 0 0.501u {{vddpix}} {RESET_END * 1e6:.4g}u {{vddpix}} "
-            f"{RESET_END * 1e6 + 0.001:.4g}u 0)")
+    """Frame reset from time 0 to the short frame's release.
+
+    The reset starts at time 0, not at the controller's 0.5 us, because with PXRST low every fire and
+    lock latch is bistable and the slow operating point failed (doc/notes/model-bench-operating-point.rst).
+    """
+    return f"VPX pxrst 0 pwl(0 {{vddpix}} {RESET_END * 1e6:.4g}u {{vddpix}} {RESET_END * 1e6 + 0.001:.4g}u 0)"
 
 
 def voc_deck(header, netlist, root, currents):
