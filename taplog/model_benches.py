@@ -18,10 +18,10 @@ def is_flat(netlist_text):
     return re.search(r"\bxp00_lq\b", netlist_text, flags=re.I) is not None
 
 
-def cluster_node(flat, pixel, name, prefix="xcl"):
+def cluster_node(flat, pixel, name):
     """A pixel's inner net as the schematic or the flat extraction names it."""
     column, row = pixel
-    return f"{prefix}.xp{column}{row}{'_' if flat else '.'}{name}"
+    return f"xcl.xp{column}{row}{'_' if flat else '.'}{name}"
 
 
 def flatten_names(line, flat):
@@ -55,11 +55,11 @@ def code_sources(code):
     return "\n".join(f"VC{bit} c{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(7))
 
 
-def photodiodes(currents, prefix="XD", node="pd"):
-    return "\n".join(f"{prefix}{c}{r} {node}_{c}_{r} 0 photodiode iph={currents[(c, r)]:.6g}" for c, r in PIXELS)
+def photodiodes(currents):
+    return "\n".join(f"XD{c}{r} pd_{c}_{r} 0 photodiode iph={currents[(c, r)]:.6g}" for c, r in PIXELS)
 
 
-def charge_sources(levels, node="pd"):
+def charge_sources(levels):
     """A bench conductance on each diode node, pulling it to its level through the charge window.
 
     The conductance ramps over 50 ns at each end and is exactly zero outside the window.
@@ -67,8 +67,8 @@ def charge_sources(levels, node="pd"):
     start, end = CHARGE
     lines = [f"VCHG charge 0 pwl(0 0 {start:.4g} 0 {start + CHARGE_EDGE:.4g} 1 {end - CHARGE_EDGE:.4g} 1 {end:.4g} 0)"]
     for c, r in PIXELS:
-        lines.append(f"BCH{c}{r} {node}_{c}_{r} 0 i = {CHARGE_SIEMENS:.3g} * v(charge) * "
-                     f"(v({node}_{c}_{r}) - {levels[(c, r)]:.9g})")
+        lines.append(f"BCH{c}{r} pd_{c}_{r} 0 i = {CHARGE_SIEMENS:.3g} * v(charge) * "
+                     f"(v(pd_{c}_{r}) - {levels[(c, r)]:.9g})")
     return "\n".join(lines)
 
 
@@ -84,10 +84,9 @@ VPIX vddpix 0 {vddpix}
 VLOAD vddload 0 {vddpix}"""
 
 
-def idle_controls(acks=True):
+def idle_controls():
     lines = ["RTB tbus 0 1k", "RTE testen 0 1k"]
-    if acks:
-        lines += [f"RA{i} {name} 0 1k" for i, name in enumerate(["ackr0", "ackr1", "ackc0", "ackc1"])]
+    lines += [f"RA{i} {name} 0 1k" for i, name in enumerate(["ackr0", "ackr1", "ackc0", "ackc1"])]
     return "\n".join(lines)
 
 

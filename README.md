@@ -78,7 +78,9 @@ That configuration ended with SIGNOFF PASS.
 
 `signoff/taplog.toml` ended with SIGNOFF OPEN: six test-mode samples stop in
 ngspice (`doc/notes/testmode-stops.rst`), and the real-number model and its
-row are release three and are not built yet. Both stand on the pending list.
+row were not built yet. The model and its bench have been added since. Its row,
+`model_agreement`, reads 0 LSB at typical, slow and fast in the runs that
+`doc/model.rst` names, which are `signoff sim` runs, not a clean-clone run.
 
 ## Set-up
 
@@ -198,6 +200,11 @@ bench run side by side. `doc/notes/frame-cpu.rst` gives what was measured and
 tried on the way. The 30 minutes planned for CI are not met, and a 2-core
 machine would not finish within CI's time. This stands in the pending list.
 
+The model bench came after that run. In its own `signoff sim` runs it took 18
+to 20 CPU-minutes of ngspice analysis a corner, two processes at a time, most
+of it in a short frame of the whole circuit (about 11 minutes,
+`doc/model.rst`).
+
 ## Limits of the readout
 
 The controller reads the four pixels of the cluster in at most two bursts, one a
@@ -220,7 +227,8 @@ IP is the 2x2 cluster.
 | tb/ | ngspice benches, the bench photodiode, the array load, the logic bench and the crossing configuration |
 | layout/ | the cluster's layout script and its picture script |
 | flow/ | OpenROAD flow script and settings for the controller |
-| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench, the crossing runs and the CPU summary |
+| model/ | real-number SystemVerilog model of the cluster and its periphery (`doc/model.rst`) |
+| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench, the model bench and its fits, the crossing runs and the CPU summary |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
