@@ -89,11 +89,17 @@ module taplog_model_tb;
 
     rst_n = 1'b0;
     #200 rst_n = 1'b1;
+    #1500;
     if (test_frame && !test_enable) begin
-      #1500 charge = 1'b1;
+      charge = 1'b1;
       #600 charge = 1'b0;
     end
-    #(cycles * 1000.0);
+
+    // Make every later frame a normal one, because a second test frame would
+    // start from shorted nodes that no bench charges
+    test_frame = 1'b0;
+    test_enable = 1'b0;
+    #(cycles * 1000.0 - ($time - 200.0));
     $display("done at %0t", $time);
     $finish;
   end
