@@ -400,3 +400,75 @@ unless a run is named.
        return to reltol 1e-4 (C1) gave back about half of it
        (``doc/notes/frame-cpu.rst``).
      - CI took 65 minutes. Open, in the pending list as ``ci_time``.
+
+Release three
+-------------
+
+The controller change for the model's short frames, the real-number model and
+the logic bench around it were read, before the model bench's runs, by a
+reviewer who had no part in them, with small Icarus runs on a copy. The cases
+below are that reading's, with the fix and the run that covers each. The
+model bench's figures come from its ``signoff sim`` runs at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A test frame raised CMPEN on the edge that ended PXRST, so no bench
+       could set a diode node after the reset and release it before CMPEN
+       (second review, case 3).
+     - model bench can't read its currents
+     - In a test frame the controller leaves one cycle between PXRST and
+       CMPEN. With TESTEN low the nodes float in it, and the model bench
+       charges them there.
+     - The logic bench checks CMPEN and the code in cycles 0 and 1 of every
+       test frame; the model bench's short frames (0 LSB at every corner).
+   * - M2
+     - The model's frame bench kept TEST_FRAME high, so a run past the first
+       frame started a second test frame from shorted nodes and read the dim
+       pixels again at the start code.
+     - a long model run reads pixels twice
+     - Only the first frame of a model run is a test frame. The model bench's
+       own short frames end before the frame does, so its codes did not move.
+     - ``taplog/rnm.py`` fails on a pixel read twice; the model bench.
+   * - M3
+     - One open cycle leaves the 100 pA node far from settled (its time
+       constant is 24 us at 0 C and 30 us at 70 C), so at 100 pA the short
+       frame compares mostly the charge level that the bench sets, and it
+       can't see the node capacitance.
+     - weak model check at the dimmest current
+     - The charge level is the transistors' own open-circuit voltage, and the
+       node capacitance is measured by a block run of its own. The model's
+       normal frame at the frame bench's four currents is recorded beside the
+       frame bench's codes (``make model-curves``, ``doc/datasheet.rst``).
+     - Not closed by a row. The model row still holds at 100 pA on short
+       frames only.
+   * - M4
+     - The model's transfer sweep put neighbouring photocurrents on one row,
+       so a pixel that crossed a code after its row-mate read the row's code
+       and the sweep showed codes that the pixel does not skip.
+     - wrong transfer record
+     - Each model frame takes four points a quarter of the sweep apart.
+     - ``make model-curves``.
+   * - M5
+     - DELAY_NS is the decision delay to the row line, and the model's line
+       adds FALL_NS again.
+     - small; a few ns with the measured 2 to 10 ns fall
+     - Kept and stated in ``doc/model.rst``.
+     - The model bench.
+   * - M6
+     - A planted comparator fault with the second stage's device at a tenth
+       of its width could not be judged: the comparator never decided, so
+       the delay bench gave no figure, and the width was below the kit's
+       minimum.
+     - a fault that can't be caught
+     - The planted fault makes that device ten times longer
+       (``tests/faults/second_stage_starved.patch``): 1333 ns at slow on the
+       extraction against 274 ns.
+     - ``decision_delay`` in the sign-off run's faults.
