@@ -10,7 +10,7 @@ code) crosses that voltage, the pixel's comparator fires, and the pixel asks
 for readout on its row and column request lines. The controller latches the
 code and the address and acknowledges, and the pixel then shorts its diode and
 switches its comparator off until the next frame. You get one 7-bit code a
-pixel a frame, with about XX codes a decade.
+pixel a frame, with 12.8 to 15.6 codes a decade across the corners.
 
 Every figure in this document names the run that made it. Unless stated
 otherwise it comes from the clean-clone CI run of commit XX, in which the
@@ -94,7 +94,44 @@ Transfer characteristic
 
 The lines are the model at each corner (``make model-curves``, 100
 photocurrents from 100 pA to 10 uA), and the points are the extracted cluster's
-main frame in the sign-off run. XX
+main frame in the sign-off run. The code rises with the log of the
+photocurrent at n k T / q a decade, so the slope is steepest when hot. At
+fast, 100 pA sits near code 11, because the node's open-circuit voltage at
+70 C is only about 0.09 V. At slow, 10 uA reaches code 121, which leaves two
+codes before the readout's last served code (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 pA
+     - 10 nA
+     - 1 uA
+     - 10 uA
+     - Slope (LSB/decade)
+   * - tt (1.2 V, 27 C)
+     - XX
+     - XX
+     - XX
+     - XX
+     - XX
+   * - slow (ss, 1.08 V, 0 C)
+     - XX
+     - XX
+     - XX
+     - XX
+     - XX
+   * - fast (ff, 1.32 V, 70 C)
+     - XX
+     - XX
+     - XX
+     - XX
+     - XX
+
+The model's normal frame at the same four currents reads within one code of
+these (``doc/model.rst``), and the model bench holds the model to within 2 LSB
+of the transistors' short frames at 100 pA, 1 nA, 10 nA, 1 uA and 10 uA at
+every corner.
 
 Specification rows
 ------------------
@@ -109,37 +146,104 @@ limits says why.
 Power
 -----
 
-XX
+Each active pixel draws XX nW from VDDPIX at typical, averaged over a frame
+(limit 250 nW). The comparators draw a trickle while CMPEN is low and about
+400 nA in both stages while enabled, and a locked pixel's comparator draws
+nothing. The locked pixel's own supply current at fast, 70 C is XX nA, far
+above the 200 pA stretch goal, because its minimum-size logic leaks. The bias
+block and ramp DAC run from VDD and are shared by the array.
 
 Comparator offset and test mode
 -------------------------------
 
 .. image:: plots/offset.png
 
+The comparator's input pair and mirror are drawn interdigitated with dummies.
+Over 40 mismatch samples at slow its untrimmed offset has a sigma of XX mV
+(limit 5 mV). Its systematic offset is below 1 mV at every corner.
+
 .. image:: plots/testmode.png
 
-XX
+In test mode each node is forced to 0.40 V on TBUS, and every pixel's code is
+compared with the mismatch-free circuit's code. XX
 
 Ramp
 ----
 
 .. image:: plots/ramp.png
 
-XX
+The ramp comes from a 128-tap rppd string fed by IREF, which the bias block
+makes flat in temperature and supply, through a two-stage Miller buffer. It
+settles within half a code at the end of every cycle on a ramp net loaded as
+128 pixels, with the comparators enabling and firing. The plot is the slow
+corner's staircase from the sign-off run's dac bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - code 0 (V)
+     - XX
+     - XX
+     - XX
+   * - code 127 (V)
+     - XX
+     - XX
+     - XX
+   * - settling error (LSB)
+     - XX
+     - XX
+     - XX
+   * - buffer phase margin (deg)
+     - XX
+     - XX
+     - XX
 
 Readout rate and equal crossings
 --------------------------------
 
-XX
+The controller reads one row at a time. A burst reads every requesting column
+of the acknowledged row, and the read port puts out one read a cycle. A lone
+pixel is latched one or two cycles after the cycle in which it crossed, a row
+change costs two cycles, and four pixels that cross together are read in four
+consecutive cycles. A pixel that fires while its row-mate still holds the row
+line is read with the code at which the line fell, one to three codes below
+its own crossing.
+
+No request is served after CMPEN falls at the end of code 127. Four equal
+crossings are all read up to code XX, and a lone pixel up to code 126. The
+model's uniform scene at every code (``make model-curves``) gives XX. The
+IP is the 2x2 cluster. A wider array would read only tens of pixels a ramp
+with this handshake, and would need a wider read port or a deeper queue.
 
 Layout
 ------
 
 .. image:: layout.png
 
-XX
+The cluster is 6944 um2, drawn by ``layout/cluster.py``. Each pixel is
+46.3 um by 32.9 um, and the four are mirrored so that their photodiode areas
+meet at the centre. The layout has no error in the kit's KLayout DRC deck and
+its LVS matches 301 devices and 21 ports. Its C-only extraction is what every
+cluster row above simulates.
 
 Limits
 ------
 
-XX
+The items below are open. Each stands in the project's pending list with its
+best figure.
+
+- Test mode: XX
+- Locked-pixel current: XX nA at fast, 70 C against the 200 pA stretch goal.
+- The tester windows at 0.20 and 0.55 V have not had their 40-run spreads
+  (``doc/tester.rst``).
+- The frame at slow with IREF scaled by 0.99, and the dac bench at ss devices,
+  1.32 V and 0 C, stop in ngspice (``doc/crossings.rst``,
+  ``doc/crossings-periphery.rst``).
+- The benches use a photodiode model with an effective activation energy of
+  1.0 eV. With silicon's 1.11 eV no saturation current keeps both the 10 uA,
+  0 C and the 100 pA, 70 C open-circuit limits of the specification.
+- CI takes XX minutes on 8 cores against the 30 planned.

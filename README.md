@@ -130,7 +130,7 @@ configuration in `signoff/`):
 make test
 ```
 
-Four longer runs stay outside CI. Each writes its results into `doc/`,
+Five longer runs stay outside CI. Each writes its results into `doc/`,
 failures included:
 
 | target | what it runs | results |
@@ -139,6 +139,7 @@ failures included:
 | `make crossings-periphery` | the bias, dac and aer benches at four process, supply and passive crossings | `doc/crossings-periphery.rst` |
 | `make ramp-sigma` | 40 bias and ramp DAC mismatch samples at slow, the ramp's sigma at code 81 | `doc/ramp-sigma.rst` |
 | `make tester` | the test-mode bench with TBUS at 0.20, 0.40 and 0.55 V, 40 samples at slow, 0 C and 70 C (`TESTER_SAMPLES` sets the count) | `doc/tester-table.rst` |
+| `make model-curves` | the model's transfer curve at 100 photocurrents, its normal frame at the frame bench's currents and a uniform scene at each code, at the three corners, with the parameters of the last sign-off run's model bench (`MODEL_PARAMS` sets the folder) | `build/model/`, plotted by `make datasheet` into `doc/plots/` |
 
 ## Blocks
 
@@ -354,7 +355,7 @@ code in place of the row's crossing code, gives 845 failures.
 | layout/ | the cluster's layout script and its picture script |
 | flow/ | OpenROAD flow script and settings for the controller |
 | model/ | real-number SystemVerilog model of the cluster and its periphery (`doc/model.rst`) |
-| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench and its tester windows, the model bench, the model sweeps, the datasheet plots and its fits, the crossing runs and the CPU summary |
+| taplog/ | sizing tables, code extraction, slope fit, the test-mode bench and its tester windows, the model bench and its fits, the model sweeps, the datasheet plots, the crossing runs and the CPU summary |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, tester procedure and design notes |
+| doc/ | datasheet and its plots, model description, tester procedure, design review table and design notes |
