@@ -356,8 +356,8 @@ unless a run is named.
      - The test frames run at sign-off's reltol of 1e-4, where both samples
        ran and read the codes of a 10 ns reference
        (``doc/notes/testmode-stops.rst``). On the final comparator 6 of 80
-       still stop. A 1 Tohm shunt on every node ran one of four and was not
-       kept.
+       still stop, and 8 of 80 once test frames gained their open cycle. A
+       1 Tohm shunt on every node ran one of four and was not kept.
      - The 80 test-mode samples in CI (74 ran, worst 3 LSB). The frame at
        slow with IREF scaled by 0.99, outside CI, stopped the same way at
        468.4 us (``doc/crossings.rst``). Open, in the pending list.

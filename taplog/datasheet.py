@@ -4,7 +4,6 @@ import csv
 import pathlib
 import re
 import sys
-import tomllib
 
 import matplotlib
 
@@ -70,13 +69,13 @@ def read_transfer(path):
     return currents, codes
 
 
-def plot_transfer(signoff, model, out):
+def plot_transfer(frames, model, out):
     """Code against photocurrent: model lines, transistor frames as points."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         currents, codes = read_transfer(model / f"transfer_{corner}.csv")
         axes.semilogx(currents, codes, color=COLOURS[corner], lw=1, label=f"{corner}, model")
-        points = frame_codes(signoff / "spec" / "frame" / corner / "command.log")
+        points = frame_codes(frames / corner / "command.log")
         axes.semilogx([p[0] for p in points], [p[1] for p in points], "o", ms=4,
                       color=COLOURS[corner], label=f"{corner}, extracted cluster")
     axes.set_xlabel("photocurrent (A)")
@@ -84,15 +83,15 @@ def plot_transfer(signoff, model, out):
     axes.set_ylim(0, 127)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=6)
-    footer(figure, f"{signoff} and {model}")
+    footer(figure, f"{frames} and {model}")
     figure.tight_layout()
     figure.savefig(out / "transfer.png", dpi=110)
     plt.close(figure)
 
 
-def plot_offset(signoff, out):
+def plot_offset(offsets, out):
     """Histogram of the 40 offset samples at slow."""
-    folders = sorted((signoff / "spec" / "offset").glob("slow_sample_*"))
+    folders = sorted(offsets.glob("slow_sample_*"))
     if not folders:
         raise DatasheetError("no offset sample in the sign-off run")
     values = [printed_figure(folder / "run.log", "offset_mv") for folder in folders]
@@ -101,18 +100,18 @@ def plot_offset(signoff, out):
     axes.set_xlabel("comparator offset (mV)")
     axes.set_ylabel("samples")
     axes.set_title(f"{len(values)} samples at slow, sigma {np.std(values, ddof=1):.2f} mV", fontsize=8)
-    footer(figure, f"{signoff}/spec/offset")
+    footer(figure, f"{offsets}")
     figure.tight_layout()
     figure.savefig(out / "offset.png", dpi=110)
     plt.close(figure)
     return values
 
 
-def plot_testmode(signoff, out):
+def plot_testmode(tests, out):
     """Code less the mismatch-free code, every pixel of every sample, at 0 C and 70 C."""
     spread = {}
     for temp in (0, 70):
-        folders = sorted((signoff / "spec" / "testmode").glob(f"slow_temp_{temp}_sample_*"))
+        folders = sorted(tests.glob(f"slow_temp_{temp}_sample_*"))
         errors = []
         for folder in folders:
             log = folder / "command.log"
@@ -134,19 +133,22 @@ def plot_testmode(signoff, out):
     axes.set_xlabel("code less mismatch-free code (LSB), TBUS at 0.40 V")
     axes.set_ylabel("pixel reads")
     axes.legend(fontsize=6)
-    footer(figure, f"{signoff}/spec/testmode")
+    footer(figure, f"{tests}")
     figure.tight_layout()
     figure.savefig(out / "testmode.png", dpi=110)
     plt.close(figure)
     return spread
 
 
-def plot_ramp(signoff, out, corner="slow"):
+def plot_ramp(dacs, out, corner="slow"):
     """The ramp's staircase at a corner, and the end of a code cycle."""
-    path = signoff / "spec" / "dac" / corner / "dac_staircase.dat"
+    path = dacs / corner / "dac_staircase.dat"
     if not path.exists():
         raise DatasheetError(f"{path} is missing")
-    data = np.loadtxt(path, skiprows=1)
+    try:
+        data = np.loadtxt(path)
+    except ValueError:
+        data = np.loadtxt(path, skiprows=1)
     time_us, ramp = data[:, 0] * 1e6, data[:, 1]
     figure, (whole, detail) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.3, SIZE[1]))
     whole.plot(time_us, ramp, lw=0.6)
@@ -163,97 +165,24 @@ def plot_ramp(signoff, out, corner="slow"):
     plt.close(figure)
 
 
-def spec_rows(configs):
-    """Every [[spec]] row of the configurations and the files they include, in order."""
-    rows = []
-    for config in configs:
-        data = tomllib.loads(pathlib.Path(config).read_text())
-        included = data.get("include")
-        if included:
-            rows += tomllib.loads(pathlib.Path(included).read_text()).get("spec", [])
-        rows += data.get("spec", [])
-    return rows
-
-
-def worst_values(values_csv):
-    """Worst value of each row at each place, from a sign-off run's values.csv."""
-    path = pathlib.Path(values_csv)
-    if not path.exists():
-        raise DatasheetError(f"{path} is missing")
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            key = (record["row"], record["where"])
-            values.setdefault(key, []).append(float(record["value"]))
-    return values
-
-
-def margin(row, value):
-    """Distance to the nearer bound, positive where the row is met."""
-    distances = []
-    if "max" in row:
-        distances.append(row["max"] - value)
-    if "min" in row:
-        distances.append(value - row["min"])
-    return min(distances)
-
-
-def rows_rst(configs, values_csvs, source):
-    """A table of every row at every place where it ran, with its margin."""
-    values = {}
-    for path in values_csvs:
-        values.update(worst_values(path))
-    lines = [f".. Generated by taplog/datasheet.py from {source}; do not edit.", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Where",
-             "     - Limit", "     - Value", "     - Margin", "     - Netlist"]
-    missing = []
-    for row in spec_rows(configs):
-        places = sorted({where for name, where in values if name == row["name"]},
-                        key=lambda where: (CORNERS.index(where) if where in CORNERS else 3, where))
-        unit = row.get("unit", "")
-        bounds = []
-        if "min" in row:
-            bounds.append(f"at least {row['min']:g}")
-        if "max" in row:
-            bounds.append(f"at most {row['max']:g}")
-        netlist = {"cluster": "extracted cluster", None: "logic or model"}.get(row.get("cell"), "schematic")
-        if not places:
-            missing.append(row["name"])
-            lines += [f"   * - {row['name']}", "     - ", f"     - {' and '.join(bounds)} {unit}".rstrip(),
-                      "     - no value in this run", "     - ", f"     - {netlist}"]
-        for where in places:
-            candidates = values[(row["name"], where)]
-            value = min(candidates, key=lambda item: margin(row, item))
-            status = "" if margin(row, value) >= 0 else " (unmet)"
-            lines += [f"   * - {row['name']}{' (stretch)' if row.get('stretch') else ''}",
-                      f"     - {where}", f"     - {' and '.join(bounds)} {unit}".rstrip(),
-                      f"     - {value:.4g} {unit}".rstrip(),
-                      f"     - {margin(row, value):.3g}{status}", f"     - {netlist}"]
-    return "\n".join(lines) + "\n", missing
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plots of the datasheet")
-    parser.add_argument("--signoff", default="build/signoff/taplog")
+    parser.add_argument("--signoff", default="build/signoff/taplog",
+                        help="a sign-off run's folder, whose spec/BENCH folders the plots read")
+    for bench in ("frame", "offset", "testmode", "dac"):
+        parser.add_argument(f"--{bench}", help=f"the {bench} bench's runs, if not under --signoff")
     parser.add_argument("--model", default="build/model")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
-    signoff, model, out = (pathlib.Path(value) for value in (args.signoff, args.model, args.out))
+    runs = {bench: pathlib.Path(getattr(args, bench) or pathlib.Path(args.signoff) / "spec" / bench)
+            for bench in ("frame", "offset", "testmode", "dac")}
+    model, out = pathlib.Path(args.model), pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    steps = [("transfer", lambda: plot_transfer(signoff, model, out)),
-             ("offset", lambda: plot_offset(signoff, out)),
-             ("testmode", lambda: plot_testmode(signoff, out)),
-             ("ramp", lambda: plot_ramp(signoff, out))]
+    steps = [("transfer", lambda: plot_transfer(runs["frame"], model, out)),
+             ("offset", lambda: plot_offset(runs["offset"], out)),
+             ("testmode", lambda: plot_testmode(runs["testmode"], out)),
+             ("ramp", lambda: plot_ramp(runs["dac"], out))]
     failed = []
-    try:
-        text, missing = rows_rst(["signoff/taplog.toml", "signoff/cluster.toml"],
-                                 [signoff / "spec" / "values.csv",
-                                  signoff.parent / "cluster" / "spec" / "values.csv"], signoff.parent)
-        pathlib.Path("doc/datasheet_rows.rst").write_text(text)
-        print(f"datasheet: doc/datasheet_rows.rst written, rows with no value: {missing}", flush=True)
-    except DatasheetError as error:
-        print(f"datasheet: rows: {error}", file=sys.stderr)
-        failed.append("rows")
     for name, step in steps:
         try:
             step()

@@ -265,3 +265,17 @@ rshunt=1e12``), which had cured the offset bench's operating points
 shunt and with a 10 ns maximum step. Seeds 17, 20 and 27 still stopped, at
 10.3, 15.9 and 16.2 us. The shunt only moved the step history, so it was not
 kept. The row ``test_mode`` stays in the pending list with these stops.
+
+With the open cycle
+-------------------
+
+The controller then gained one open cycle between PXRST and CMPEN in test
+frames, so that each forced node sits on TBUS for a whole cycle before its
+comparator is enabled. In the clean-clone CI run of commit 5ae4355, eight of
+the 80 samples stopped the same way: seeds 5, 12, 14, 21, 27 and 39 at 0 C,
+and seeds 28 and 40 at 70 C, at 9.7 to 20.9 us, each named at a bench diode.
+Seeds 14, 27 and 39 stopped before and after the change, while seeds 17, 20
+and 35 ran through and read their codes. The set of stops moves with the frame's
+timing, as a step-history effect would, and the 72 samples that ran lie within
+3 LSB of the mismatch-free code. No trial of this run was made beyond the CI
+run itself.

@@ -38,15 +38,16 @@ crossed.
 ## Results
 
 Every figure below comes from one `signoff run signoff/taplog.toml` in a
-clean-clone `.ci/run` of commit ee6b572, which holds the circuits and benches
-of this release. The commits after it change documents, comments, the pending
-list, and two parts of the test-mode bench that move no figure: its check of
-the ngspice log, which now also reads the abort that ngspice prints on stderr,
-and the key of its shared mismatch-free frame, which now also covers the files
-that the corner's header includes. The cluster is the C-only extraction of the
-drawn layout in every row, and the bias block, ramp DAC, request pull-ups and
-the comparators that stand for the rest of the array are schematics with
-estimated wire loads. A miss stands in `signoff/pending` with its reason.
+clean-clone `.ci/run` of commit 5ae4355, which exited 0 after 4222 s. The
+bias start-up and amplifier figures and the request-line edges were met in that
+run, but its folder was emptied afterwards by an aborted `signoff run
+--release` before they were copied, so they come from the clean-clone run of
+commit ee6b572, whose bias block, ramp DAC and request pull-ups are the same.
+The commits after 5ae4355 change documents, the datasheet's plot script and
+the pending list. The cluster is the C-only extraction of the drawn layout in
+every row, and the bias block, ramp DAC, request pull-ups and the comparators
+that stand for the rest of the array are schematics with estimated wire loads.
+A miss stands in `signoff/pending` with its reason.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
 |---|---|---|---|---|
@@ -56,7 +57,8 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 46 / 53 / 74 / 101, 0.44 LSB | | |
 | pixel power, averaged over a frame | at most 250 nW | 135.1 nW | | |
 | comparator offset sigma, 40 samples | at most 5 mV | | 2.58 mV (40 of 40 ran) | |
-| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 3 LSB (74 of 80 ran, 6 stopped) | |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 3 LSB (72 of 80 ran, 8 stopped) | |
+| real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | 0 | 0 | 0 |
 | decision delay, 4 mV overdrive | at most 500 ns | 272 | 274 | 288 |
 | locked pixel current (stretch) | at most 200 pA | | | 8413 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
@@ -68,7 +70,7 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
 | request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
-| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.122 / 0 | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.114 / 0 | | |
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
 own: zero errors in the kit's KLayout DRC deck, an LVS match of 301 devices
@@ -76,11 +78,15 @@ and 21 ports, 6944 um2, and a decision delay of 274 ns at slow on the
 extraction. Its planted fault (a missing via on each diode node) fails LVS.
 That configuration ended with SIGNOFF PASS.
 
-`signoff/taplog.toml` ended with SIGNOFF OPEN: six test-mode samples stop in
-ngspice (`doc/notes/testmode-stops.rst`), and the real-number model and its
-row were not built yet. The model and its bench have been added since. Its row,
-`model_agreement`, reads 0 LSB at typical, slow and fast in the runs that
-`doc/model.rst` names, which are `signoff sim` runs, not a clean-clone run.
+`signoff/taplog.toml` ended with SIGNOFF OPEN: eight test-mode samples stop in
+ngspice (`doc/notes/testmode-stops.rst`), which stands on the pending list.
+Every other row, and each of its three planted faults, passed.
+
+`signoff run --release` was tried after that run. On `signoff/cluster.toml` it
+ended with SIGNOFF PASS (5 passed; not applicable: lock, lef, rebuilt, goals).
+On `signoff/taplog.toml` it starts the whole run again, which takes over an
+hour, and cannot pass while the test-mode row is open, so it was stopped
+after 90 s, before any check ended.
 
 ## Planted faults
 
@@ -200,36 +206,33 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of commit ee6b572 on this 8-core
-machine, which took 65 minutes in all (3882 s, with 484 CPU-minutes of ngspice
+figures below are from the clean-clone run of commit 5ae4355 on this 8-core
+machine, which took 70 minutes in all (4222 s, with 482 CPU-minutes of ngspice
 analysis). The dac, bias and aer decks print no analysis time (the periphery's
 own runs measured about 300 s, 17 s and 3 s a corner), and the logic bench and
 the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
-| testmode | 82 (80 samples and 2 mismatch-free frames) | 333 | 7.7 |
-| frame | 4 (one frame at each corner, the second frame at typical) | 109 | 29.6 |
-| offset | 40 | 35 | 1.1 |
-| kick | 3 | 2.6 | 1.2 |
-| leak | 3 | 2.2 | 0.8 |
-| delay | 3 | 1.9 | 0.7 |
+| testmode | 82 (80 samples and 2 mismatch-free frames) | 291 | 6.2 |
+| frame | 4 (one frame at each corner, the second frame at typical) | 84 | 22.8 |
+| model | 30 (ten a corner: its block runs and two short frames) | 69 | 13.3 |
+| offset | 40 | 30 | 1.0 |
+| delay | 3 | 2.3 | 0.9 |
+| kick | 3 | 2.3 | 1.0 |
+| leak | 3 | 2.2 | 0.9 |
 | locked | 1 | 0.7 | 0.7 |
-| cluster's delay (`signoff/cluster.toml`) | 1 | 0.8 | 0.8 |
+| cluster's delay (`signoff/cluster.toml`) | 1 | 0.7 | 0.7 |
 
 The test-mode bench dominates: each of its 80 samples simulates a test frame of
 the whole circuit at reltol 1e-4, and each code step costs about a hundred time
 points while four comparators sit near balance. The mismatch-free frame is the
 same for every sample of a corner and temperature, so the first sample to need
 it simulates it and the others read its codes. The two frames of the frame
-bench run side by side. `doc/notes/frame-cpu.rst` gives what was measured and
-tried on the way. The 30 minutes planned for CI are not met, and a 2-core
-machine would not finish within CI's time. This stands in the pending list.
-
-The model bench came after that run. In its own `signoff sim` runs it took 18
-to 20 CPU-minutes of ngspice analysis a corner, two processes at a time, most
-of it in a short frame of the whole circuit (about 11 minutes,
-`doc/model.rst`).
+bench run side by side, and so do the model bench's two short frames.
+`doc/notes/frame-cpu.rst` gives what was measured and tried on the way. The 30
+minutes planned for CI are not met, and a 2-core machine would not finish
+within CI's time. This stands in the pending list.
 
 ## Limits of the readout
 
