@@ -358,7 +358,7 @@ unless a run is named.
        (``doc/notes/testmode-stops.rst``). On the final comparator 6 of 80
        still stop, and 8 of 80 once test frames gained their open cycle. A
        1 Tohm shunt on every node ran one of four and was not kept.
-     - The 80 test-mode samples in CI (74 ran, worst 3 LSB). The frame at
+     - The 80 test-mode samples in CI (72 ran, worst 3 LSB). The frame at
        slow with IREF scaled by 0.99, outside CI, stopped the same way at
        468.4 us (``doc/crossings.rst``). Open, in the pending list.
    * - C2
