@@ -111,25 +111,31 @@ def plot_testmode(tests, out):
     """Code less the mismatch-free code, every pixel of every sample, at 0 C and 70 C."""
     spread = {}
     for temp in (0, 70):
-        folders = sorted(tests.glob(f"slow_temp_{temp}_sample_*"))
+        # sign-off names the folders by the integer temperature, signoff sim by the float
+        folders = sorted(set(tests.glob(f"slow_temp_{temp}_sample_*"))
+                         | set(tests.glob(f"slow_temp_{temp}.0_sample_*")))
         errors = []
+        read = 0
         for folder in folders:
             log = folder / "command.log"
-            if not log.exists():
+            if not log.exists() or "code_error_lsb" not in log.read_text():
                 continue
+            read += 1
             for line in log.read_text().splitlines():
                 match = TESTMODE.match(line)
                 if match:
                     errors.append(int(match.group(3)) - int(match.group(4)))
-        spread[temp] = (errors, len(folders))
-    if not any(errors for errors, _ in spread.values()):
+        spread[temp] = (errors, read, len(folders))
+    if not any(errors for errors, _, _ in spread.values()):
         raise DatasheetError("no test-mode sample in the sign-off run")
     figure, axes = plt.subplots(figsize=SIZE)
     bins = np.arange(-6.5, 7.5, 1)
     for temp, colour in ((0, "tab:blue"), (70, "tab:red")):
-        errors, samples = spread[temp]
+        errors, read, started = spread[temp]
+        if not errors:
+            continue
         axes.hist(errors, bins=bins, histtype="step", color=colour, lw=1.2,
-                  label=f"{temp} C, {len(errors)} pixel reads of {samples} samples")
+                  label=f"{temp} C, {len(errors)} pixel reads, {read} samples with a code of {started} started")
     axes.set_xlabel("code less mismatch-free code (LSB), TBUS at 0.40 V")
     axes.set_ylabel("pixel reads")
     axes.legend(fontsize=6)
