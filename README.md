@@ -35,6 +35,9 @@ every diode node to the tester bus, starts at a code set by the tester and holds
 the ramp while a request is pending, so each pixel latches the code at which it
 crossed.
 
+The user guide is `doc/datasheet.rst`. The real-number model is described in
+`doc/model.rst`, and the test procedure without light in `doc/tester.rst`.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/taplog.toml` in a
