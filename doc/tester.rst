@@ -114,12 +114,13 @@ at each level is the lowest to the highest code over 40 mismatch runs of the
 extracted cluster at slow (1.08 V) at 0 C and 70 C, from ``make tester``.
 
 These 40-run spreads have not been run yet at any of the three levels. The
-table below comes from 2 runs at each level and temperature. It checks the
-procedure and gives the mismatch-free codes, but it gives no window. At
-0.40 V, the specification's row holds every pixel within 5 LSB of its
-mismatch-free code over 40 runs at slow at 0 C and 70 C. CI's run of that row
-read at most 3 LSB in the 74 of 80 runs that completed, and 6 runs stopped in
-ngspice. No window is given for 0.20 V or 0.55 V until the 40-run spreads
+table below comes from 2 runs at each level and temperature, made with
+``make tester`` on commit a67971b, whose circuits, controller and test-mode
+bench are this release's. It checks the procedure and gives the mismatch-free
+codes, but it gives no window. At 0.40 V, the specification's row holds every
+pixel within 5 LSB of its mismatch-free code over 40 runs at slow at 0 C and
+70 C. The clean-clone CI run of commit 5ae4355 read at most 3 LSB in the 72 of
+80 runs that completed, and 8 runs stopped in ngspice. No window is given for 0.20 V or 0.55 V until the 40-run spreads
 exist. Both runs at 0.55 V and 0 C stopped in ngspice at a pixel's fire
 (``doc/notes/tester-level-stops.rst``).
 
