@@ -45,21 +45,29 @@ XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 * holds the output low while disabled
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 
+* boost trigger
+* A stage of its own on o2 starts the boost at 0.46 V (slow), 0.36 V (tt) or 0.25 V (fast), under
+* the output inverter, so o2 either rests below it or snaps through.
+* Both devices are short. A 0.25u or longer NMOS trips at 0.13 V at fast, where o2's glitch at CMPEN
+* and equal inputs reach it. The slow trip sits above the 0.44 V that o2 reaches while the ramp line
+* settles after CMPEN 0.3 mV under the node.
+XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
+* about 20 nA from VBP, and nothing while o2 rests low
+XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
+
 * boosting transistor
-* Once o2 nears the output inverter's switching point, outb falls, XMB opens and XMBC adds a second
-* 40 nA to XM6's, so o2 snaps through instead of crawling. The switch sits on the supply side, so
-* XMBC's drain shares XM6's o2 diffusion and o2 gets no extra stub (doc/notes/decision-delay-fast.rst).
-* copy of XM6; the 80 nA then on o2 is 1.3 times XM5's 60 nA at balance, so the input must swing back
-* 0.52 to 0.90 mV (comparator schematic alone, slow to fast) before XM5 pulls o2 down again
-XMBC o2 vbl bst VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
-* as wide as XMBC, to share its strip: 50 nA/um at L 0.13u needs Vsg 0.29 V tt (0.40 V slow, 0.17 V fast),
-* and off it leaks about 1 nA at fast, 70 C, 3% of XM6
-XMB bst outb VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
+* Once det falls, XMB opens and XMBC adds about 80 nA to XM6's 40 nA on o2. The switch sits on
+* the supply side, so XMBC's drain shares XM6's o2 diffusion and o2 gets no extra stub.
+* twice XM6's current at half its length, because o2's rise kicks n1 up through XM5 and a copy of
+* XM6 alone then left o2 parked at the output inverter's threshold at fast
+XMBC o2 vbl bst VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
+* as wide as XMBC, to share its strip; off, it leaks about 1 nA at fast, 70 C
+XMB bst det VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 
 * output inverter
-* the long PMOS lowers the switching point from 0.61 to 0.48 V at fast, 1.32 V (tt 0.57 to 0.51 V,
-* slow 0.52 V either way), so o2 has less to climb on the 10 to 15 nA that XM6 has left over XM5
-XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.5u m={mult}
+* The wide PMOS lifts the switching point to 0.54 V (slow, tt) and 0.57 V (fast) with the gate
+* area of the 0.15u/0.5u before it, so it stands further above the boost trigger.
+XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * minimum buffer, its load is the fire latch's gate and the output stub
 XMOP2 OUT outb VDDPIX VDDPIX sg13_lv_pmos w=0.15u l=0.13u m={mult}

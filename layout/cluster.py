@@ -23,9 +23,11 @@ SIZES = {
     "XM5": (0.5, 4.0, 1),
     "XM6": (0.8, 2.0, 1),
     "XM7": (0.15, 0.13, 1),
-    "XMBC": (0.8, 2.0, 1),
+    "XMDN": (0.15, 0.13, 1),
+    "XMDP": (0.3, 0.25, 1),
+    "XMBC": (0.8, 1.0, 1),
     "XMB": (0.8, 0.13, 1),
-    "XMOP": (0.15, 0.5, 1),
+    "XMOP": (0.3, 0.25, 1),
     "XMON": (0.15, 0.13, 1),
     "XMOP2": (0.15, 0.13, 1),
     "XMON2": (0.15, 0.13, 1),
@@ -99,11 +101,12 @@ COMPARATOR_P = [
     "dummy XM1",
     # The boost's switch goes on the supply side, so that XMBC's drain shares XM6's o2 column and o2
     # gets no stub of its own. A separate switch on o2 added 1.9 fF to o2 and slowed the decision.
-    "VDDPIX XMB:cmp_outb cmp_bst XMBC:cmp_vbl cmp_o2 XM6:cmp_vbl VDDPIX",
+    "VDDPIX XMB:cmp_det cmp_bst XMBC:cmp_vbl cmp_o2 XM6:cmp_vbl VDDPIX",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
     "VDDPIX XMENP:en cmp_enb",
     "VDDPIX XMGU:en cmp_vbl",
+    "VDDPIX XMDP:VBP cmp_det",
     # The row ends next to PD's stub to its area, so end it on the quiet VBP column. With a cmp_vbl
     # column there, PD took 0.43 fF from cmp_vbl, which steps at CMPEN.
     "cmp_vbl XMGP:cmp_enb VBP",
@@ -116,16 +119,15 @@ COMPARATOR_N = [
     "cmp_n1 XM4:cmp_n2 VSS XM3:cmp_n2 cmp_n2 XM3:cmp_n2 VSS XM4:cmp_n2 cmp_n1",
     "dummy XM3",
     "VSS XM5:cmp_n1 cmp_o2",
-    "VSS XM7:cmp_enb cmp_o2",
-    "VSS XMON:cmp_o2 cmp_outb",
-    "VSS XMON2:cmp_outb out",
+    "cmp_o2 XM7:cmp_enb VSS XMON:cmp_o2 cmp_outb",
+    "cmp_det XMDN:cmp_o2 VSS XMON2:cmp_outb out",
 ]
 # Comparator tracks from the PMOS row up. The high-impedance nodes n1 and o2
 # and the diode node PD have empty slots beside them, and PD runs beside the
 # bias line and the static lock lines, because coupling from a switching net
 # slows a decision or kicks PD. The enable line once ran two pitches from PD and
 # put 2 fF on it, which kicked PD by 40 mV at CMPEN.
-COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "",
+COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "cmp_det",
                      "cmp_tail", "cmp_vbl", "cmp_n2", "", "cmp_n1", "", "cmp_o2"]
 PD_SHIELDS = ["VLIFT", "TBUS"]
 LOGIC_P = [
