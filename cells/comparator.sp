@@ -52,7 +52,7 @@ XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * and equal inputs reach it. The slow trip sits above the 0.44 V that o2 reaches while the ramp line
 * settles after CMPEN 0.3 mV under the node.
 XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
-* about 20 nA from VBP, and nothing while o2 rests low
+* 30 nA (slow) to 83 nA (fast) from VBP while o2 is high, and nothing while o2 rests low
 XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
 
 * boosting transistor
