@@ -126,7 +126,8 @@ COMPARATOR_N = [
 # and the diode node PD have empty slots beside them, and PD runs beside the
 # bias line and the static lock lines, because coupling from a switching net
 # slows a decision or kicks PD. The enable line once ran two pitches from PD and
-# put 2 fF on it, which kicked PD by 40 mV at CMPEN.
+# put 2 fF on it, which kicked PD by 40 mV at CMPEN. The boost trigger's det
+# runs beside en, which lifts it away from its threshold at CMPEN.
 COMPARATOR_TRACKS = ["RAMP", "", "VBP", "PD", "", "lqb", "cmp_trkb", "cmp_enb", "cmp_outb", "out", "en", "cmp_det",
                      "cmp_tail", "cmp_vbl", "cmp_n2", "", "cmp_n1", "", "cmp_o2"]
 PD_SHIELDS = ["VLIFT", "TBUS"]
