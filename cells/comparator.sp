@@ -56,13 +56,15 @@ XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
 
 * boosting transistor
-* Once det falls, XMB opens and XMBC adds about 80 nA to XM6's 40 nA on o2. The switch sits on
-* the supply side, so XMBC's drain shares XM6's o2 diffusion and o2 gets no extra stub.
+* Once det falls, XMB opens and XMBC adds about 80 nA to XM6's 40 nA on o2.
+* XMBC sits on the supply side with its gate on VBP, so bst is held at VDDPIX whenever the switch is
+* off. With the switch on the supply side, bst floated down to 0.25 V and XMB pulled it back up at
+* the trigger's snap, and 2 of 40 slow offset samples stopped there in ngspice.
 * twice XM6's current at half its length, because o2's rise kicks n1 up through XM5 and a copy of
 * XM6 alone then left o2 parked at the output inverter's threshold at fast
-XMBC o2 vbl bst VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
-* as wide as XMBC, to share its strip; off, it leaks about 1 nA at fast, 70 C
-XMB bst det VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
+XMBC bst VBP VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
+* as wide as XMBC, to share its strip and XM6's o2 diffusion; off, it leaks about 1 nA at fast, 70 C
+XMB o2 det bst VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 
 * output inverter
 * The wide PMOS lifts the switching point to 0.54 V (slow, tt) and 0.57 V (fast) with the gate

@@ -99,9 +99,9 @@ COMPARATOR_P = [
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP "
     "cmp_n1 XM1:RAMP cmp_tail XM2:PD cmp_n2 XM2:PD cmp_tail XM1:RAMP cmp_n1",
     "dummy XM1",
-    # The boost's switch goes on the supply side, so that XMBC's drain shares XM6's o2 column and o2
-    # gets no stub of its own. A separate switch on o2 added 1.9 fF to o2 and slowed the decision.
-    "VDDPIX XMB:cmp_det cmp_bst XMBC:cmp_vbl cmp_o2 XM6:cmp_vbl VDDPIX",
+    # The boost's switch shares XM6's o2 column, so o2 gets no stub of its own. A separate switch
+    # on o2 added 1.9 fF to o2 and slowed the decision.
+    "VDDPIX XMBC:VBP cmp_bst XMB:cmp_det cmp_o2 XM6:cmp_vbl VDDPIX",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
     "VDDPIX XMENP:en cmp_enb",
