@@ -1,17 +1,22 @@
 # taplog-pixel-cluster build
 PYTHON ?= python3
 IVERILOG ?= iverilog
+PACKAGES := numpy scipy matplotlib pytest gdstk
 CONFIG := signoff/taplog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing rtl model layout plot test check signoff frame logic crossings ramp-sigma \
+.PHONY: deps all sizing rtl model layout plot test check signoff frame logic crossings ramp-sigma \
 	crossings-periphery model-curves datasheet tester clean
 
 all: sizing rtl model layout
 
+# Install the Python packages that the scripts import, so that a fresh machine can run every target.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
 sizing: build/sizing/tt/gmid_nmos.csv
 
-build/sizing/tt/gmid_nmos.csv: taplog/sizing.py taplog/corners.py
+build/sizing/tt/gmid_nmos.csv: taplog/sizing.py taplog/corners.py | deps
 	$(PYTHON) -m taplog.sizing --out build/sizing
 
 rtl: build/rtl/readout_ctrl.vvp
@@ -28,13 +33,13 @@ build/model/taplog_model.vvp: $(wildcard model/*.sv) rtl/readout_ctrl.sv
 
 layout: build/layout/cluster.gds
 
-build/layout/cluster.gds: layout/cluster.py
+build/layout/cluster.gds: layout/cluster.py | deps
 	$(PYTHON) layout/cluster.py $@
 
 plot: build/layout/cluster.gds
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=doc/layout.png
 
-check:
+check: deps
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration at once, because the cluster's checks leave most cores idle, then print
@@ -58,7 +63,7 @@ frame: all
 	signoff sim $(CONFIG) frame --corner tt
 	grep -E '^(frame:|[a-z_]+ = )' build/signoff/taplog.sim.frame/spec/frame/tt/command.log
 
-logic:
+logic: deps
 	$(PYTHON) tb/logic/run.py
 
 crossings: all

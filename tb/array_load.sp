@@ -2,7 +2,8 @@
 .subckt array_load RAMP CMPEN REQ_ROW_N0 REQ_ROW_N1 REQ_COL_N0 REQ_COL_N1 VDDLOAD VSS
 
 * 124 more comparator inputs on the ramp, enabled with CMPEN, on a supply of their own
-* so that the pixel supply current stays the cluster's; dark pixels sit above the ramp's top
+* so that the pixel supply current stays the cluster's. Their nodes at 0.65 V stand for pixels
+* brighter than the ramp's top, which never fire; dark pixels sit lowest and fire first.
 XCMP RAMP pdl CMPEN VDDLOAD outl vbl VDDLOAD VSS comparator mult=124
 XDL vbl vbl VDDLOAD VDDLOAD sg13_lv_pmos w=2u l=2u
 IBL vbl VSS 100n
