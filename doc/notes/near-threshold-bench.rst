@@ -102,3 +102,47 @@ Step cap
 The bench runs at the sign-off reltol of 1e-4 with a 20 ns maximum step.
 Setting ``TAPLOG_NEAR_MAX_STEP`` (in seconds) runs the same bench with
 another cap, for the comparison below. CI never sets it.
+
+The comparator before the near-threshold fix
+--------------------------------------------
+
+``signoff sim signoff/taplog.toml nearthreshold --corner C`` on commit
+c038f2c, extracted cluster, with the comparator whose boost engaged once the
+output inverter had begun to switch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``outb_dwell_ns``
+     - ``rest_margin_mv``
+     - Highest rest, switching level (V)
+     - ``threshold_mv``
+     - ``slowest_request_us``
+   * - tt
+     - 53.6
+     - 19.0
+     - 0.481, 0.500
+     - 0.385
+     - 7.55
+   * - slow
+     - 617
+     - -0.5
+     - 0.520, 0.520
+     - 0.340
+     - 6.80
+   * - fast
+     - 43.8
+     - 113.7
+     - 0.335, 0.449
+     - 0.475
+     - 9.36
+
+At slow the bisection landed in the band where the second stage parks: at
+0.3366 mV over the node it rested at 0.520 V with ``outb`` in mid-supply for
+the last 617 ns of the window, and at 0.3398 mV the request came after
+6.8 us. At fast the crawl near the threshold is slower than the window, so
+the highest level reached within 10 us stays low. The same bench with a
+100 ns maximum step stopped in ngspice ("timestep too small") at 109.3 us,
+2.3 us after the step to 0.4 mV, in the crawl: the mechanism of the test-mode
+stops. The analysis time was 244 s at slow, 246 s at tt and 293 s at fast.
