@@ -472,3 +472,83 @@ model bench's figures come from its ``signoff sim`` runs at the three corners.
        (``tests/faults/second_stage_starved.patch``): 1333 ns at slow on the
        extraction against 274 ns.
      - ``decision_delay`` in the sign-off run's faults.
+
+Review of releases two and three
+--------------------------------
+
+The landed releases two and three were read and run on a clean clone by a
+reviewer who had no part in them, with ``signoff sim`` and a full CI run. The
+near-threshold cases come from a copy of the delay bench whose ramp steps to a
+chosen overdrive over the forced node and runs for 10 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Slow, 1.08 V, 0 C, extracted cluster: at overdrives of 0.20 to
+       0.32 mV the second stage sits at 0.17 to 0.48 V after 10 us without a
+       request, and at 0.34 to 1.0 mV the request comes after 5.6 to
+       0.66 us. Over about 0.03 mV the second stage parks just under the
+       output inverter's threshold, because the boost engages only once that
+       inverter has begun to switch. A test frame holds the code while such a
+       pixel waits, and the 8 test-mode samples that stopped each stopped
+       at such a pixel.
+     - blocks the test-mode row
+     - NEAR_THRESHOLD_FIX
+     - ``near_threshold_dwell`` and ``near_threshold_rest`` at every corner
+       (``doc/notes/near-threshold-bench.rst``); ``test_mode`` with all 80
+       samples.
+   * - R23
+     - The crawl's timing depends on the step cap: at slow, 0.34 to 0.40 mV,
+       the request comes 30 to 50% earlier with the test frames' 1 us cap
+       than with a 20 ns cap.
+     - near-threshold codes in test frames not resolved
+     - STEP_CAP_FIX
+     - The near-threshold bench's comparison with a 10 ns cap, and the
+       samples that stopped before, rerun at a 10 ns cap
+       (``doc/notes/near-threshold-bench.rst``, ``doc/notes/testmode-stops.rst``).
+   * - R24
+     - The test-mode bench shared its mismatch-free frame between samples
+       through a result file in ``build/testmode`` behind a file lock, so 79
+       of 80 samples took their reference from another run.
+     - breaks the rule that runs share no results
+     - TESTMODE_FIX
+     - ``test_mode`` in CI; ``tests/test_testmode.py``.
+   * - R25
+     - CI took 47 minutes and 278 CPU-minutes of user time in a clean clone,
+       and 70 minutes with 482 CPU-minutes of ngspice analysis in the
+       project's own run, so a 2-core machine could not finish within CI's
+       120 minutes.
+     - breaks CI on a smaller machine
+     - Not yet fixed. Fewer devices in the switch tree, shorter test frames
+       and fewer clock breakpoints, each measured with codes unchanged.
+     - Open, in the pending list as ``ci_time``.
+   * - R26
+     - ``tb/array_load.sp`` said that dark pixels sit above the ramp's top.
+     - misleading comment
+     - The comment now says that its nodes at 0.65 V stand for pixels
+       brighter than the top, which never fire.
+     - Reading.
+   * - R27
+     - A locked pixel draws 8.4 nA at fast, 70 C on the extracted cluster,
+       42 times the stretch row's 200 pA, with no attempt recorded.
+     - stretch row
+     - Not yet attempted.
+     - Open, in the pending list as ``locked_current_stretch``.
+   * - R28
+     - The tester windows come from two samples a level and temperature, the
+       datasheet's plots from runs of earlier commits, and on a fresh machine
+       ``make frame`` stopped at the layout step because only CI installed
+       gdstk.
+     - a newcomer's first command fails; the datasheet rests on other runs
+     - ``make deps`` installs the Python packages that the scripts import.
+       ``make frame``, ``make test`` and ``make logic`` run it, and so does
+       CI. The tester windows and plots are not yet remade.
+     - The README's commands; ``tester_procedure`` and ``datasheet`` stay in
+       the pending list.

@@ -142,7 +142,8 @@ At slow the bisection landed in the band where the second stage parks: at
 0.3366 mV over the node it rested at 0.520 V with ``outb`` in mid-supply for
 the last 617 ns of the window, and at 0.3398 mV the request came after
 6.8 us. At fast the crawl near the threshold is slower than the window, so
-the highest level reached within 10 us stays low. The same bench with a
-100 ns maximum step stopped in ngspice ("timestep too small") at 109.3 us,
+the highest level reached within 10 us stays low. An earlier form of the
+bench, which stepped 0.05 mV a period with no bisection, stopped in ngspice
+with a 100 ns maximum step ("timestep too small") at 109.3 us,
 2.3 us after the step to 0.4 mV, in the crawl: the mechanism of the test-mode
 stops. The analysis time was 244 s at slow, 246 s at tt and 293 s at fast.
