@@ -1,12 +1,8 @@
 # Test-mode code error against the mismatch-free circuit
 import argparse
-import fcntl
-import hashlib
-import json
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -16,19 +12,30 @@ from taplog.corners import PDK_ROOT, ngspice_env
 PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
 LEVEL_V = 0.40
 LEVEL_VARIABLE = "TAPLOG_TEST_LEVEL"
+STEP_VARIABLE = "TAPLOG_TEST_MAX_STEP_NS"
+MAX_STEP_NS = 1000
 RAMP_BOTTOM_V = 0.05
 LSB_V = 0.55 / 127
-# At 0.40 V the mismatch-free frame crosses at 82 at slow, 0 C and at 79 at 70 C, and every code
-# below the crossing costs two cycles of the whole circuit. A measured frame that fires at its
-# start code fails, so a margin too small shows as a failed run, never as a pass.
+# Mismatch-free crossings at slow, 1.08 V on the current comparator, by level and temperature.
+# The mismatch-free frame starts one code below its crossing, because every code below it costs
+# two cycles of the whole circuit. A frame that fires at its start code is run again from lower
+# codes, so a stale entry costs time and never changes a code.
+CROSSINGS = {
+    ("slow", 0.20, 0.0): 36, ("slow", 0.20, 70.0): 36,
+    ("slow", 0.40, 0.0): 82, ("slow", 0.40, 70.0): 79,
+    ("slow", 0.55, 0.0): 105, ("slow", 0.55, 70.0): 88,
+}
 FIRST_MARGIN = 4
+# The measured frame starts four codes below the lowest mismatch-free code, and one that fires
+# at its start code fails, so a margin too small shows as a failed run, never as a pass.
 MARGIN = 4
 SPAN = 6
 # Near the top of the ramp the dark diodes draw microamperes forward through the test switches,
-# so the node sits well under the bus (0.55 V holds it near 0.50 V at 0 C and 0.43 V at 70 C). A
-# mismatch-free frame that fires at its start code is therefore run again from lower codes.
-STEP_DOWN = 16
-FIRST_TRIES = 4
+# so the node sits well under the bus (0.55 V holds it near 0.50 V at 0 C and 0.43 V at 70 C).
+# Where no crossing is listed, the mismatch-free frame therefore steps down further on each try.
+RESTARTS = (4, 16, 32)
+# The read port puts out the last burst at most two cycles after the last lock.
+READ_OUT_US = 2.5
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -41,22 +48,6 @@ def nominal_header(text):
     return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", text, flags=re.M)
 
 
-def reference_key(nominal_text, netlist_text, inputs):
-    """Key of the mismatch-free frame: every input but the sample's title and seed."""
-    digest = hashlib.sha256()
-    kept = [line for line in nominal_text.splitlines()
-            if not line.startswith("*") and not re.match(r"\.option\s", line, flags=re.I)]
-    options = [re.sub(r"\bseed=\S+", "", line) for line in nominal_text.splitlines()
-               if re.match(r"\.option\s", line, flags=re.I)]
-    for part in kept + options + [netlist_text]:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    for data in inputs:
-        digest.update(data)
-        digest.update(b"\0")
-    return digest.hexdigest()[:20]
-
-
 def level_code(level):
     """Ideal ramp code of a forced level, failing outside the ramp."""
     code = round((level - RAMP_BOTTOM_V) / LSB_V)
@@ -65,9 +56,12 @@ def level_code(level):
     return code
 
 
-def first_start(level, margin=FIRST_MARGIN):
-    """Start code of the mismatch-free frame, a few codes below the level's ideal code."""
-    return max(level_code(level) - margin, 0)
+def nominal_start(level, corner=None, temp=None):
+    """Start code of the mismatch-free frame, one code below its listed crossing."""
+    crossing = CROSSINGS.get((corner, round(level, 2), temp))
+    if crossing is None:
+        return max(level_code(level) - FIRST_MARGIN, 0)
+    return max(crossing - 1, 0)
 
 
 def parse_level(text):
@@ -78,6 +72,27 @@ def parse_level(text):
         raise ForcedFrameError(f"the forced level {text!r} is not a number of volts") from None
     level_code(level)
     return level
+
+
+def parse_step(text):
+    """Maximum time step in ns, 1 us unless a smaller cap is asked for a reference run."""
+    if text is None or not text.strip():
+        return MAX_STEP_NS
+    try:
+        step = float(text)
+    except ValueError:
+        raise ForcedFrameError(f"the maximum step {text!r} is not a number of nanoseconds") from None
+    if not 0 < step <= MAX_STEP_NS:
+        raise ForcedFrameError(f"a maximum step of {text} ns lies outside 0 to {MAX_STEP_NS} ns")
+    return step
+
+
+def parse_temp(text):
+    """Temperature of the run from the environment, or None where it is not a number."""
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return None
 
 
 def start_code(nominal_codes, margin=MARGIN):
@@ -118,7 +133,7 @@ def lock_nodes(netlist_text):
     return [f"v(xtop.xcl.xp{column}{row}{separator}lq)" for column, row in PIXELS]
 
 
-def deck_text(header, netlist, root, start, cycles, locks, level=LEVEL_V):
+def deck_text(header, netlist, root, start, cycles, locks, level=LEVEL_V, step_ns=MAX_STEP_NS):
     """A test frame on the whole circuit with every pixel forced through the tester bus."""
     bits = "\n".join(f"VSC{b} sc{b}s 0 {{{(start >> b) & 1}*vdd}}\nRSC{b} sc{b}s sc{b} 1k" for b in range(7))
     stop_us = cycles + 1
@@ -173,22 +188,40 @@ set wr_vecnames
 save v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus) {" ".join(locks)}
 * stop once all four pixels have locked after the frame reset
 stop when time > 3u {" ".join(f"when {node} > 0.5" for node in locks)}
-tran 100n {stop_us}u 0 1u
+tran 100n {stop_us}u 0 {step_ns:g}n
 
-* run three cycles more, so that the read port puts out the last burst
+* run on until the read port has put out the last burst
 delete all
-let run_until = time[length(time) - 1] + 3e-6
+let run_until = time[length(time) - 1] + {READ_OUT_US}e-6
 stop when time > $&run_until
 resume
-rusage time
+rusage time accept rejected traniter
 wrdata frame.dat v(lstb) v(lrow) v(lcol) v(lc0) v(lc1) v(lc2) v(lc3) v(lc4) v(lc5) v(lc6) v(tbus)
 .endc
 .end
 """
 
 
-def run_frame(folder, name, header, netlist, root, start, top, level=LEVEL_V):
-    """Simulate one test frame and return its reads and the tester bus at each."""
+def frame_usage(log):
+    """Accepted and rejected time points and analysis seconds of a frame, None where ngspice gave none."""
+    found = []
+    for pattern in (r"^Accepted timepoints = (\d+)", r"^Rejected timepoints = (\d+)",
+                    r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)"):
+        values = re.findall(pattern, log, flags=re.M)
+        found.append(float(values[-1]) if values else None)
+    accepted, rejected, seconds = found
+    return (None if accepted is None else int(accepted)), (None if rejected is None else int(rejected)), seconds
+
+
+def failure_lines(log, count=6):
+    """The last lines of an ngspice log that say why a run stopped."""
+    lines = [line.strip() for line in log.splitlines()
+             if re.search(r"error|too small|aborted|trouble|singular", line, flags=re.I)]
+    return lines[-count:]
+
+
+def run_frame(folder, name, header, netlist, root, start, top, level=LEVEL_V, step_ns=MAX_STEP_NS):
+    """Simulate one test frame in its own folder and return its reads and waveforms."""
     run = pathlib.Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "header.spice").write_text(header)
@@ -200,87 +233,46 @@ def run_frame(folder, name, header, netlist, root, start, top, level=LEVEL_V):
         link.unlink()
     # ngspice lowercases sim_args, so the compiled controller is linked under a lowercase name
     link.symlink_to(compiled)
+
+    # write and run the deck
     deck = run / "frame.sp"
     locks = lock_nodes(pathlib.Path(netlist).read_text())
-    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top), locks, level))
+    deck.write_text(deck_text(run / "header.spice", netlist, root, start, frame_cycles(start, top), locks,
+                              level, step_ns))
     print(f"testmode: {name} frame at {level:g} V from code {start}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True,
                             env=ngspice_env())
     log = result.stdout + result.stderr
     (run / "frame.log").write_text(log)
+
     # ngspice reports an aborted transient on stderr and still runs the rest of the control block
     if result.returncode != 0 or "simulation(s) aborted" in log or re.search(r"^Error", log, flags=re.M):
+        for line in failure_lines(log):
+            print(f"testmode: {name} frame: {line}", file=sys.stderr)
         raise ForcedFrameError(f"ngspice failed on the {name} frame, see {run / 'frame.log'}")
+    accepted, rejected, seconds = frame_usage(log)
+    print(f"testmode: {name} frame took {accepted} time points, {rejected} rejected, and {seconds} s of analysis",
+          flush=True)
+
+    # read the frame's reads
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     waves = load_waveforms(run / "frame.dat")
     reads = extract_reads(waves, vdd)
     return reads, waves
 
 
-def deck_inputs(root):
-    """Contents of every file that a test frame reads besides the header and the netlist."""
-    paths = [root / "cells" / name for name in ("taplog.sp", "readout_ctrl.sp")]
-    paths += [root / "tb" / name for name in ("photodiode.sp", "array_load.sp")]
-    paths += [root / "taplog" / name for name in ("testmode.py", "codes.py")]
-    paths += [pathlib.Path(STDCELLS), root / "build" / "rtl" / "readout_ctrl.vvp"]
-    missing = [str(path) for path in paths if not path.exists()]
-    if missing:
-        raise ForcedFrameError(f"missing inputs of the test frame: {', '.join(missing)}")
-    return [path.read_bytes() for path in paths]
-
-
-def header_includes(header_text):
-    """Contents of the files that the header includes, such as the array load's comparator."""
-    paths = [pathlib.Path(name) for name in
-             re.findall(r'^\.include\s+"?([^"\s]+)"?\s*$', header_text, flags=re.M | re.I)]
-    missing = [str(path) for path in paths if not path.exists()]
-    if missing:
-        raise ForcedFrameError(f"missing files of the header: {', '.join(missing)}")
-    return [path.read_bytes() for path in paths]
-
-
-def nominal_frames(folder, nominal_text, netlist, root, start, top, level, tries=FIRST_TRIES):
+def nominal_frames(folder, nominal_text, netlist, root, start, top, level, step_ns=MAX_STEP_NS,
+                   restarts=RESTARTS):
     """Codes of the mismatch-free frame, started lower while any pixel fires at its start code."""
-    starts = [max(start - attempt * STEP_DOWN, 0) for attempt in range(tries)]
+    starts = [start] + [max(start - step, 0) for step in restarts]
     for attempt, start in enumerate(starts):
         name = "nominal" if attempt == 0 else f"nominal-from-{start}"
-        reads, _ = run_frame(folder, name, nominal_text, netlist, root, start, top, level)
+        reads, _ = run_frame(folder, name, nominal_text, netlist, root, start, top, level, step_ns)
         codes = codes_by_pixel(reads)
         if start == 0 or not any(codes.get(pixel, start + 1) <= start for pixel in PIXELS):
             return frame_codes(reads, start)
         print(f"testmode: the mismatch-free frame fired at its start code {start}", flush=True)
     raise ForcedFrameError(f"the mismatch-free frame fired at its start code from each of {starts}")
-
-
-def shared_nominal(root, nominal_text, netlist, first, top, level=LEVEL_V):
-    """Mismatch-free codes, simulated by the first sample of a corner and read by the others."""
-    netlist_text = pathlib.Path(netlist).read_text()
-    deck = deck_text("header.spice", "netlist.spice", root, first, frame_cycles(first, top),
-                     lock_nodes(netlist_text), level)
-    key = reference_key(nominal_text, netlist_text,
-                        deck_inputs(root) + header_includes(nominal_text) + [deck.encode()])
-    folder = root / "build" / "testmode" / f"nominal-{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = folder / "codes.json"
-        simulated = not result.exists()
-        logs = None
-        if not simulated:
-            print(f"testmode: mismatch-free frame read from {folder}", flush=True)
-            stored = json.loads(result.read_text())
-        else:
-            (folder / "netlist.spice").write_text(netlist_text)
-            try:
-                codes = nominal_frames(folder, nominal_text, folder / "netlist.spice", root, first, top, level)
-                stored = {"codes": [[c, r, k] for (c, r), k in codes.items()]}
-            except (ForcedFrameError, WaveformError) as failure:
-                stored = {"error": str(failure)}
-            logs = sorted(folder.glob("nominal*/frame.log"))
-            result.write_text(json.dumps(stored))
-    if "error" in stored:
-        raise ForcedFrameError(f"mismatch-free frame in {folder}: {stored['error']}")
-    return {(column, row): code for column, row, code in stored["codes"]}, logs
 
 
 def main(argv=None):
@@ -290,7 +282,7 @@ def main(argv=None):
     parser.add_argument("--first-start", type=int, help="start code of the mismatch-free frame")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     header_path = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
@@ -303,24 +295,31 @@ def main(argv=None):
         return 2
 
     # name the run first, so that a failed one can be told apart
-    where = f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} at {os.environ.get('SIGNOFF_TEMP', 'unknown')} C"
-    print(f"testmode: {where}, seed {os.environ.get('SIGNOFF_SEED', 'unknown')}, TBUS forced to {args.level} V",
-          flush=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    temp = os.environ.get("SIGNOFF_TEMP", "unknown")
+    print(f"testmode: {corner} at {temp} C, seed {os.environ.get('SIGNOFF_SEED', 'unknown')}, "
+          f"TBUS forced to {args.level} V", flush=True)
 
     try:
         level = parse_level(args.level)
-        first = first_start(level) if args.first_start is None else args.first_start
-        nominal, logs = shared_nominal(root, nominal_header(header), netlist, first, level_code(level), level)
+        step_ns = parse_step(os.environ.get(STEP_VARIABLE))
+        if step_ns < MAX_STEP_NS:
+            print(f"testmode: maximum time step {step_ns:g} ns, a reference run", flush=True)
+
+        # simulate this sample's own mismatch-free frame
+        first = nominal_start(level, corner, parse_temp(temp)) if args.first_start is None else args.first_start
+        top = max(level_code(level), first)
+        try:
+            nominal = nominal_frames(folder, nominal_header(header), netlist, root, first, top, level, step_ns)
+        except (ForcedFrameError, WaveformError) as failure:
+            raise ForcedFrameError(f"mismatch-free frame failed: {failure}") from None
         print("testmode: mismatch-free codes " + ", ".join(f"({c},{r}) {nominal[(c, r)]}" for c, r in PIXELS),
               flush=True)
 
-        # keep the logs with this sample, so that the run's CPU summary counts each frame once
-        for log in logs or []:
-            (pathlib.Path(folder) / log.parent.name).mkdir(exist_ok=True)
-            shutil.copy(log, pathlib.Path(folder) / log.parent.name / "frame.log")
-
+        # simulate the sample's measured frame
         start = start_code(nominal)
-        reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()), level)
+        reads, waves = run_frame(folder, "sample", header, netlist, root, start, max(nominal.values()), level,
+                                 step_ns)
 
         # print every read before judging them, so that a failed frame still shows them
         for read in reads:

@@ -72,80 +72,18 @@ def test_lock_nodes_follow_the_netlist():
     assert len(set(lock_nodes(extracted))) == 4
 
 
-def test_reference_key_ignores_title_and_seed_only():
-    print("samples of one corner share the mismatch-free frame, other temperatures and netlists do not")
-    from taplog.testmode import reference_key
-    nominal = nominal_header(HEADER + ".temp 0\n")
-    other_sample = nominal.replace("sample 3", "sample 17").replace("seed=3", "seed=17")
-    key = reference_key(nominal, "netlist", [b"deck"])
-    assert reference_key(other_sample, "netlist", [b"deck"]) == key
-    assert reference_key(nominal.replace(".temp 0", ".temp 70"), "netlist", [b"deck"]) != key
-    assert reference_key(nominal.replace("mos_ss", "mos_ff"), "netlist", [b"deck"]) != key
-    assert reference_key(nominal, "netlist with one more device", [b"deck"]) != key
-    assert reference_key(nominal, "netlist", [b"other deck"]) != key
-
-
-def test_shared_failure_fails_every_sample(tmp_path, monkeypatch):
-    print("a mismatch-free frame that failed once fails the samples that read it")
-    import taplog.testmode as testmode
-    calls = []
-
-    def failing_frame(*args):
-        calls.append(args)
-        raise ForcedFrameError("ngspice failed")
-
-    monkeypatch.setattr(testmode, "deck_inputs", lambda root: [b"inputs"])
-    monkeypatch.setattr(testmode, "run_frame", failing_frame)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cluster\n.ends cluster\n")
-    for _ in range(2):
-        with pytest.raises(ForcedFrameError, match="ngspice failed"):
-            testmode.shared_nominal(tmp_path, nominal_header(HEADER), netlist, 77, 81)
-    assert len(calls) == 1
-
-
-def test_shared_codes_are_read_back(tmp_path, monkeypatch):
-    print("the second sample reads the codes that the first one simulated")
-    import taplog.testmode as testmode
-    codes = {(0, 0): 83, (1, 0): 82, (0, 1): 83, (1, 1): 84}
-    calls = []
-
-    def frame(*args):
-        calls.append(args)
-        return reads(codes), {}
-
-    monkeypatch.setattr(testmode, "deck_inputs", lambda root: [b"inputs"])
-    monkeypatch.setattr(testmode, "run_frame", frame)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cluster\n.ends cluster\n")
-    first, simulated = testmode.shared_nominal(tmp_path, nominal_header(HEADER), netlist, 77, 81)
-    second, again = testmode.shared_nominal(tmp_path, nominal_header(HEADER).replace("seed=3", "seed=4"), netlist, 77, 81)
-    assert first == second == codes
-    assert simulated is not None and again is None
-    assert len(calls) == 1
-
-
-def test_header_includes_key_the_frame(tmp_path):
-    print("a change in a file that the header includes changes the key; a missing one fails")
-    from taplog.testmode import header_includes, reference_key
-    cell = tmp_path / "comparator.sp"
-    cell.write_text(".subckt comparator\n.ends\n")
-    header = nominal_header(HEADER) + f'.include "{cell}"\n'
-    key = reference_key(header, "netlist", header_includes(header))
-    cell.write_text(".subckt comparator\nXM5 o2 n1 0 0 nmos w=0.5u\n.ends\n")
-    assert reference_key(header, "netlist", header_includes(header)) != key
-    cell.unlink()
-    with pytest.raises(ForcedFrameError):
-        header_includes(header)
-
-
-def test_level_code_and_first_start():
-    print("the start code follows the level: 77 at 0.40 V as before, lower and higher levels move it")
-    from taplog.testmode import first_start, level_code
-    assert level_code(0.40) == 81 and first_start(0.40) == 77
-    assert level_code(0.20) == 35 and first_start(0.20) == 31
-    assert level_code(0.55) == 115 and first_start(0.55) == 111
-    assert first_start(0.06) == 0
+def test_level_code_and_nominal_start():
+    print("the mismatch-free frame starts one code below its listed crossing, else four below the ideal code")
+    from taplog.testmode import level_code, nominal_start
+    assert level_code(0.40) == 81 and level_code(0.20) == 35 and level_code(0.55) == 115
+    assert nominal_start(0.40, "slow", 0.0) == 81
+    assert nominal_start(0.40, "slow", 70.0) == 78
+    assert nominal_start(0.55, "slow", 70.0) == 87
+    assert nominal_start(0.4000001, "slow", 0.0) == 81
+    assert nominal_start(0.40, "tt", 27.0) == 77
+    assert nominal_start(0.40, "slow", None) == 77
+    assert nominal_start(0.20) == 31 and nominal_start(0.55) == 111
+    assert nominal_start(0.06) == 0
     with pytest.raises(ForcedFrameError):
         level_code(0.70)
     with pytest.raises(ForcedFrameError):
@@ -173,18 +111,18 @@ def test_deck_forces_the_level():
 
 
 def test_nominal_frame_starts_lower_after_an_early_fire(tmp_path, monkeypatch):
-    print("a mismatch-free frame that fires at its start code runs again sixteen codes lower")
+    print("a mismatch-free frame that fires at its start code runs again 4, 16 and 32 codes lower")
     import taplog.testmode as testmode
     node = {(0, 0): 104, (1, 0): 103, (0, 1): 105, (1, 1): 104}
     starts = []
 
-    def frame(folder, name, header, netlist, root, start, top, level):
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
         starts.append(start)
         return reads({pixel: max(code, start) for pixel, code in node.items()}), {}
 
     monkeypatch.setattr(testmode, "run_frame", frame)
     assert testmode.nominal_frames(tmp_path, "", "n", tmp_path, 111, 115, 0.55) == node
-    assert starts == [111, 95]
+    assert starts == [111, 107, 95]
 
 
 def test_nominal_frame_gives_up_after_its_tries(tmp_path, monkeypatch):
@@ -192,14 +130,14 @@ def test_nominal_frame_gives_up_after_its_tries(tmp_path, monkeypatch):
     import taplog.testmode as testmode
     starts = []
 
-    def frame(folder, name, header, netlist, root, start, top, level):
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
         starts.append(start)
         return reads({pixel: start for pixel in testmode.PIXELS}), {}
 
     monkeypatch.setattr(testmode, "run_frame", frame)
     with pytest.raises(ForcedFrameError, match="start code"):
-        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)
-    assert starts == [77, 61, 45, 29]
+        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 81, 81, 0.40)
+    assert starts == [81, 77, 65, 49]
 
 
 def test_nominal_frame_one_pixel_early_is_enough(tmp_path, monkeypatch):
@@ -208,20 +146,208 @@ def test_nominal_frame_one_pixel_early_is_enough(tmp_path, monkeypatch):
     for early in testmode.PIXELS:
         starts = []
 
-        def frame(folder, name, header, netlist, root, start, top, level):
+        def frame(folder, name, header, netlist, root, start, top, level, step_ns):
             starts.append(start)
-            codes = {pixel: 80 for pixel in testmode.PIXELS}
-            if start == 77:
-                codes[early] = 77
+            codes = {pixel: 82 for pixel in testmode.PIXELS}
+            if start == 81:
+                codes[early] = 81
             return reads(codes), {}
 
         monkeypatch.setattr(testmode, "run_frame", frame)
-        assert testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)[early] == 80
-        assert starts == [77, 61]
+        assert testmode.nominal_frames(tmp_path, "", "n", tmp_path, 81, 81, 0.40)[early] == 82
+        assert starts == [81, 77]
 
-    def missing(folder, name, header, netlist, root, start, top, level):
-        return reads({(0, 0): 80, (1, 0): 80, (0, 1): 80}), {}
+    def missing(folder, name, header, netlist, root, start, top, level, step_ns):
+        return reads({(0, 0): 82, (1, 0): 82, (0, 1): 82}), {}
 
     monkeypatch.setattr(testmode, "run_frame", missing)
     with pytest.raises(ForcedFrameError, match="not read"):
-        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 77, 81, 0.40)
+        testmode.nominal_frames(tmp_path, "", "n", tmp_path, 81, 81, 0.40)
+
+
+def test_nominal_frame_passes_the_step_on(tmp_path, monkeypatch):
+    print("every try of the mismatch-free frame runs at the step cap it was given")
+    import taplog.testmode as testmode
+    steps = []
+
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
+        steps.append(step_ns)
+        return reads({pixel: 82 if start < 81 else 81 for pixel in testmode.PIXELS}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    testmode.nominal_frames(tmp_path, "", "n", tmp_path, 81, 81, 0.40, 10)
+    assert steps == [10, 10]
+
+
+def test_step_is_parsed_or_fails():
+    print("the step cap is 1 us unless a smaller one is asked; garbage or a larger one fails")
+    from taplog.testmode import MAX_STEP_NS, parse_step
+    assert parse_step(None) == MAX_STEP_NS == 1000
+    assert parse_step("") == 1000 and parse_step("  ") == 1000
+    assert parse_step("10") == 10 and parse_step("1000") == 1000
+    for text in ("10n", "ten", "0", "-10", "1001", "2000", "nan", "inf"):
+        with pytest.raises(ForcedFrameError):
+            parse_step(text)
+
+
+def test_deck_caps_the_step():
+    print("the deck's transient takes the step cap, 1 us when none is given")
+    from taplog.testmode import deck_text
+    locks = [f"v(l{n})" for n in range(4)]
+    assert "\ntran 100n 37u 0 1000n\n" in deck_text("h", "n", "/root", 81, 36, locks)
+    deck = deck_text("h", "n", "/root", 81, 36, locks, 0.4, 10)
+    assert "\ntran 100n 37u 0 10n\n" in deck and "1000n" not in deck
+
+
+def test_deck_reads_out_after_the_last_lock():
+    print("the deck stops once all four pixels have locked and runs on 2.5 us for the read port")
+    from taplog.testmode import deck_text
+    locks = [f"v(l{n})" for n in range(4)]
+    deck = deck_text("h", "n", "/root", 81, 36, locks)
+    assert "stop when time > 3u when v(l0) > 0.5 when v(l1) > 0.5 when v(l2) > 0.5 when v(l3) > 0.5" in deck
+    assert "+ 2.5e-6\n" in deck and ".option" not in deck
+
+
+def test_usage_from_the_log():
+    print("time points and analysis time come from the log, None where ngspice gave none")
+    from taplog.testmode import frame_usage
+    log = ("Total analysis time (seconds) = 12.5\n\nAccepted timepoints = 2100\n\n"
+           "Rejected timepoints = 40\n\nTransient iterations = 7000\n")
+    assert frame_usage(log) == (2100, 40, 12.5)
+    assert frame_usage("no usage here") == (None, None, None)
+
+
+def test_failure_lines_name_the_stop():
+    print("a failed run shows the lines of its log that name the stop")
+    from taplog.testmode import failure_lines
+    log = "Circuit: test frame\ndoAnalyses: TRAN:  Timestep too small; time = 1.38591e-05\nsimulation(s) aborted\n"
+    assert failure_lines(log) == ["doAnalyses: TRAN:  Timestep too small; time = 1.38591e-05",
+                                  "simulation(s) aborted"]
+    assert failure_lines("all well\n") == []
+
+
+def sample_env(tmp_path, monkeypatch, header=HEADER):
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cluster\n.ends cluster\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    for name, value in {"SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(path), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_CORNER": "slow", "SIGNOFF_TEMP": "0", "SIGNOFF_SEED": "3"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("TAPLOG_TEST_LEVEL", raising=False)
+    monkeypatch.delenv("TAPLOG_TEST_MAX_STEP_NS", raising=False)
+    return run
+
+
+def test_each_sample_runs_both_frames_in_its_own_folder(tmp_path, monkeypatch, capsys):
+    print("a sample simulates the mismatch-free frame and then its own, both in its run folder")
+    import taplog.testmode as testmode
+    run = sample_env(tmp_path, monkeypatch)
+    calls = []
+
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
+        calls.append((folder, name, "_mismatch" in header, start, step_ns))
+        if name == "nominal":
+            return reads({pixel: 82 for pixel in testmode.PIXELS}), {}
+        return reads({(0, 0): 83, (1, 0): 80, (0, 1): 82, (1, 1): 84}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    for _ in range(2):
+        assert testmode.main([]) == 0
+    assert calls == [(run, "nominal", False, 81, 1000), (run, "sample", True, 78, 1000)] * 2
+    output = capsys.readouterr().out
+    assert "code_error_lsb = 2\n" in output and "start_code = 78\n" in output
+    assert not (tmp_path / "build").exists()
+
+
+def test_reference_run_caps_both_frames(tmp_path, monkeypatch):
+    print("the step variable reaches both frames of a sample")
+    import taplog.testmode as testmode
+    sample_env(tmp_path, monkeypatch)
+    monkeypatch.setenv("TAPLOG_TEST_MAX_STEP_NS", "10")
+    steps = []
+
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
+        steps.append(step_ns)
+        return reads({pixel: 82 for pixel in testmode.PIXELS}), {}
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    assert testmode.main([]) == 0
+    assert steps == [10, 10]
+    monkeypatch.setenv("TAPLOG_TEST_MAX_STEP_NS", "2000")
+    assert testmode.main([]) == 1
+    assert steps == [10, 10]
+
+
+def test_failed_nominal_frame_fails_the_sample(tmp_path, monkeypatch, capsys):
+    print("a mismatch-free frame that stops fails the sample, and its measured frame is not run")
+    import taplog.testmode as testmode
+    sample_env(tmp_path, monkeypatch)
+    names = []
+
+    def frame(folder, name, header, netlist, root, start, top, level, step_ns):
+        names.append(name)
+        raise ForcedFrameError(f"ngspice failed on the {name} frame")
+
+    monkeypatch.setattr(testmode, "run_frame", frame)
+    assert testmode.main([]) == 1
+    assert names == ["nominal"]
+    captured = capsys.readouterr()
+    assert "mismatch-free frame failed: ngspice failed on the nominal frame" in captured.err
+    assert "code_error_lsb" not in captured.out
+
+
+def test_failed_sample_frame_fails_the_sample(tmp_path, monkeypatch, capsys):
+    print("a measured frame that stops, or misses a pixel, fails the sample")
+    import taplog.testmode as testmode
+    sample_env(tmp_path, monkeypatch)
+
+    def stops(folder, name, header, netlist, root, start, top, level, step_ns):
+        if name == "sample":
+            raise ForcedFrameError("ngspice failed on the sample frame")
+        return reads({pixel: 82 for pixel in testmode.PIXELS}), {}
+
+    def misses(folder, name, header, netlist, root, start, top, level, step_ns):
+        if name == "sample":
+            return reads({(0, 0): 83, (1, 0): 80, (0, 1): 82}), {}
+        return reads({pixel: 82 for pixel in testmode.PIXELS}), {}
+
+    for frame, message in ((stops, "ngspice failed on the sample frame"), (misses, "not read")):
+        monkeypatch.setattr(testmode, "run_frame", frame)
+        assert testmode.main([]) == 1
+        captured = capsys.readouterr()
+        assert message in captured.err and "code_error_lsb" not in captured.out
+
+
+def test_sample_needs_its_inputs(tmp_path, monkeypatch):
+    print("a missing header or netlist, or a header without mismatch, is no sample")
+    import taplog.testmode as testmode
+    sample_env(tmp_path, monkeypatch, header=nominal_header(HEADER))
+    monkeypatch.setattr(testmode, "run_frame", lambda *args: pytest.fail("no frame may run"))
+    assert testmode.main([]) == 2
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert testmode.main([]) == 2
+
+
+def test_run_frame_fails_loudly_and_keeps_its_log(tmp_path, monkeypatch, capsys):
+    print("an ngspice stop fails the frame, names its log, and leaves the log in the frame's folder")
+    import subprocess
+
+    import taplog.testmode as testmode
+    root = tmp_path / "root"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "readout_ctrl.vvp").write_text("")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cluster\n.ends cluster\n")
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 1.38591e-05\nsimulation(s) aborted\n"
+
+    def ngspice(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout="Circuit: test frame\n", stderr=stopped)
+
+    monkeypatch.setattr(testmode.subprocess, "run", ngspice)
+    with pytest.raises(ForcedFrameError, match="ngspice failed on the nominal frame"):
+        testmode.run_frame(tmp_path / "run", "nominal", HEADER, netlist, root, 81, 81)
+    assert "Timestep too small" in (tmp_path / "run" / "nominal" / "frame.log").read_text()
+    assert "Timestep too small" in capsys.readouterr().err
