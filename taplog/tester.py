@@ -10,7 +10,8 @@ HEADLINE = re.compile(r"^testmode: (\S+) at ([-0-9.]+) C, seed (\d+), TBUS force
 READ = re.compile(r"^testmode: pixel \((\d),(\d)\) code (\d+), mismatch-free (\d+|none), TBUS ([-0-9.na]+) mV$")
 FOLDER = re.compile(r"_temp_([-0-9.]+)_sample_(\d+)$")
 NOMINAL = re.compile(r"^testmode: mismatch-free codes (.*)$")
-PROGRESS = re.compile(r"( frame at \S+ V from code \d+|fired at its start code \d+)$|frame read from |mismatch-free codes ")
+PROGRESS = re.compile(r"( frame at \S+ V from code \d+|fired at its start code \d+| s of analysis)$"
+                      r"|mismatch-free codes |maximum time step ")
 ERROR = re.compile(r"^code_error_lsb = (\d+)$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
@@ -212,7 +213,7 @@ def main(argv=None):
               f"over {len(cpu)} samples")
     if nominal_cpu:
         print(f"tester: analysis time of a mismatch-free frame {min(nominal_cpu) / 60:.1f} to "
-              f"{max(nominal_cpu) / 60:.1f} min over {len(nominal_cpu)} level and temperature pairs")
+              f"{max(nominal_cpu) / 60:.1f} min over {len(nominal_cpu)} samples")
     return status
 
 

@@ -70,8 +70,15 @@ def test_bench_messages_give_the_reason(tmp_path):
                                         "testmode: pixels [(1, 0)] fired at the start code 31, so their crossing is unknown\n")
     assert parse_sample(folder).failure == "pixel read at the start code"
     (folder / "command.log").write_text(head + "testmode: the mismatch-free frame fired at its start code 31\n"
-                                        "testmode: mismatch-free frame in x: ngspice failed on the nominal frame\n")
+                                        "testmode: mismatch-free frame failed: ngspice failed on the nominal frame, "
+                                        "see nominal/frame.log\n")
     assert parse_sample(folder).failure == "mismatch-free frame failed"
+    (folder / "command.log").write_text(head + "testmode: maximum time step 10 ns, a reference run\n"
+                                        "testmode: nominal frame at 0.2 V from code 35\n"
+                                        "testmode: nominal frame took 2100 time points, 620 rejected, and 95.5 s of analysis\n"
+                                        "testmode: sample frame at 0.2 V from code 32\n"
+                                        "testmode: ngspice failed on the sample frame, see sample/frame.log\n")
+    assert parse_sample(folder).failure == "stopped in ngspice"
 
 
 def test_garbled_or_missing_runs_fail(tmp_path, capsys):
