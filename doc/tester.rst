@@ -161,12 +161,62 @@ environment variable ``TAPLOG_TEST_LEVEL``. ``TESTER_LEVELS`` and
    make tester
    make tester TESTER_SAMPLES=2
 
-Each sample simulates a test frame of the whole circuit, and the first sample
-of each level and temperature also simulates the mismatch-free frame. At
-0.55 V that frame fires at its first start code, and it is run again 16 codes
-lower until no pixel does (once at 0 C, twice at 70 C). In the 2-sample run a
-sample's own frame took 2.7 to 4.0 minutes of ngspice analysis where it ran
-to the end, and a mismatch-free frame 2.0 to 6.8 minutes with its restarts.
-The 240 samples of a full run therefore take about 13 CPU-hours, or about
-7 hours at two simulations at a time. The target exits non-zero when any run
-failed, after it has written the table.
+Each sample simulates two test frames of the whole circuit in its own run
+folder and reads nothing that another run wrote. The mismatch-free frame comes
+first, with the header's mismatch sections swapped for the plain ones. It
+starts one code below the mismatch-free code that the bench lists for the
+level and temperature (the table of levels above), or four codes below the
+ideal code where none is listed. While any pixel fires at its start code, it
+is run again 4, 16 and 32 codes lower, so a listed code that no longer holds
+costs time and can't hide a crossing at or below the start code. The sample's
+own frame then starts four codes below the lowest mismatch-free code, and a
+pixel that fires at that start code fails the sample. Each frame stops 2.5 us
+after the last pixel locks, once the read port has put out the last burst. A
+frame that stops in ngspice fails the sample, and its log stays in the frame's
+folder (``nominal`` or ``sample``).
+
+At 0.40 V the mismatch-free frame adds about 1.7 minutes of ngspice analysis
+to each sample (``doc/notes/frame-cpu.rst``). In the 2-sample run a sample's
+own frame took 2.7 to 4.0 minutes where it ran to the end, so the 240 samples
+of a full run take about 20 CPU-hours, or about 10 hours at two simulations at
+a time. The target exits non-zero when any run failed, after it has written
+the table.
+
+Reference runs
+--------------
+
+The bench takes the maximum time step of both frames from the environment
+variable ``TAPLOG_TEST_MAX_STEP_NS``, in nanoseconds. Unset, it is 1000
+(1 us), the setting of every sign-off run, and a value above 1000 fails the
+sample. A reference run keeps the header's reltol of 1e-4 and caps the step
+at 10 ns, and its log says so:
+
+.. code-block:: sh
+
+   TAPLOG_TEST_MAX_STEP_NS=10 signoff sim signoff/taplog.toml testmode \
+     --corner slow --samples 40 --at temp=0 --out build/testmode-reference-0
+
+Compare each sample's codes with those of the same seed in a run without the
+variable. A reference sample takes about 1.4 times the time points of a
+sign-off sample.
+
+``signoff sim --samples N`` runs seeds 1 to N and refuses N = 1, and
+``--seed S`` draws another set of seeds (S times 10000 plus 1 to N). To run
+one seed k alone, run the bench by hand from the project's root on the header
+and netlist of any sample of a ``signoff sim`` run at that corner and
+temperature, with the seed set to k. The frames need the kit's OSDI models
+from a ``.spiceinit``:
+
+.. code-block:: sh
+
+   from=build/signoff/taplog/spec/testmode/slow_temp_0.0_sample_1
+   run=$PWD/build/testmode-seed-5
+   mkdir -p $run
+   sed 's/seed=[0-9]*/seed=5/' $from/header.spice > $run/header.spice
+   cp $from/cells.spice $run/
+   python3 -c "from taplog.corners import write_spiceinit; write_spiceinit('$run')"
+   HOME=$run SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice \
+     SIGNOFF_NETLIST=$run/cells.spice SIGNOFF_CORNER=slow SIGNOFF_VDD=1.08 \
+     SIGNOFF_TEMP=0 SIGNOFF_SEED=5 python3 -m taplog.testmode
+
+Set ``TAPLOG_TEST_MAX_STEP_NS=10`` as well for the seed's reference run.

@@ -19,7 +19,7 @@ LSB_V = 0.55 / 127
 # Mismatch-free crossings at slow, 1.08 V on the current comparator, by level and temperature.
 # The mismatch-free frame starts one code below its crossing, because every code below it costs
 # two cycles of the whole circuit. A frame that fires at its start code is run again from lower
-# codes, so a stale entry costs time and never changes a code.
+# codes, so a stale entry costs time and can't hide a crossing at or below the start code.
 CROSSINGS = {
     ("slow", 0.20, 0.0): 36, ("slow", 0.20, 70.0): 36,
     ("slow", 0.40, 0.0): 82, ("slow", 0.40, 70.0): 79,

@@ -163,3 +163,118 @@ project and stopped test frames, a digital clock stopped the frame, and a
 smaller circuit in the frames would no longer be the whole circuit that the
 specification asks for, so none of them is taken. The time stays in the
 pending list as ``ci_time`` with its figure.
+
+A mismatch-free frame in every sample
+-------------------------------------
+
+The shared mismatch-free frame (``build/testmode``, above) is gone. Benches
+share no results, so every test-mode sample now simulates the mismatch-free
+frame in its own run folder before its own frame, and reads nothing that
+another run wrote. That makes 160 test frames in CI instead of 82, so the
+mismatch-free frame was shortened and both frames lost an idle tail. Neither
+change touches the circuit, reltol 1e-4 or the 1 us step cap.
+
+Where the time points of a test frame go, counted on the frames below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the frame
+     - Accepted time points
+   * - reset, PXRST, the open cycle and CMPEN (first 3 us)
+     - about 720
+   * - each code below the first crossing (its code step and a quiet cycle)
+     - about 145
+   * - the fire, two bursts and two locks of the mismatch-free frame
+     - about 1200
+   * - each further clock edge that moves a controller output
+     - 70 to 210
+
+The start-up and the reads follow the controller's test-frame sequence, so
+they stay. Two parts did not change a code and were cut:
+
+- The mismatch-free frame starts one code below the mismatch-free code that
+  the bench lists for its level and temperature, instead of four codes below
+  the ideal code (77 at 0.40 V). At 0.40 V, slow, it now starts at 81 at 0 C
+  (crossing at 82) and at 78 at 70 C (crossing at 79). A frame that fires at
+  its start code runs again 4, 16 and 32 codes lower, so a listed code that no
+  longer holds shows as a longer run and can't hide a crossing at or below
+  the start code.
+- Both frames stop 2.5 us after the last pixel locks instead of 3 us. The
+  read port's last strobe falls two cycles after the last lock, and the old
+  stop ran into the next code step. Up to the new stop the frame is the same
+  simulation as before: the first 3725 of the 3730 time points of the 0 C
+  sample below are those of the old frame.
+
+The sample's own frame still starts four codes below the lowest mismatch-free
+code, because those codes are its margin for mismatch. Its start, and with it
+each sample's step history, is therefore unchanged.
+
+Measured on the extracted cluster at slow, 1.08 V, one sample at each
+temperature, with ``signoff sim signoff/taplog.toml testmode --corner slow
+--samples 2 --at temp=0`` (and ``temp=70``). ``signoff sim`` refuses
+``--samples 1``. Before is commit f619207, whose first sample of a
+temperature simulated the shared frame (seed 1 at 0 C, seed 2 at 70 C). The
+other sample of those two runs started after the bench had been edited, so it
+is left out. After is commit e85bc52, with ``--at temp=0,70``. The analysis
+times come from a machine that ran other simulations beside these, so compare
+the time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Before: points, analysis time
+     - After: points, analysis time
+     - Codes, before and after
+   * - 0 C, mismatch-free
+     - 2842, 120 s (shared)
+     - 2121, 93 s
+     - 82 82 82 82
+   * - 0 C, seed 1
+     - 3839, 165 s
+     - 3730, 149 s
+     - 82 82 83 82
+   * - 70 C, mismatch-free
+     - 2347, 94 s (shared)
+     - 2075, 94 s
+     - 79 79 79 79
+   * - 70 C, seed 2
+     - 4351, 194 s
+     - 4261, 185 s
+     - 78 79 80 79
+
+Codes are those of pixels (0,0), (1,0), (0,1) and (1,1), and both samples
+read a code error of 1 LSB before and after. A sample now costs about 5900
+points at 0 C and 6300 at 70 C, about 1.5 times what its own frame cost
+while the mismatch-free frame was shared. Over the 80 CI samples that adds
+about 1.7 CPU-minutes a sample, so the test-mode bench's 291 CPU-minutes of
+the run of 5ae4355 become about 420, an estimate that no CI run has checked.
+
+The same two seeds were also run by hand on commit e85bc52, one seed alone
+as ``doc/tester.rst`` describes, and gave the same time points and codes as
+``signoff sim``. With ``TAPLOG_TEST_MAX_STEP_NS=10`` (reltol 1e-4 and a
+10 ns cap, the reference) they read the same codes as at 1 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample, 10 ns cap
+     - Mismatch-free: points, analysis time, codes
+     - Own frame: points, analysis time, codes
+   * - 0 C, seed 1
+     - 2948, 117 s, 82 82 82 82
+     - 5386, 209 s, 82 82 83 82
+   * - 70 C, seed 2
+     - 2907, 118 s, 79 79 79 79
+     - 6315, 250 s, 78 79 80 79
+
+A reference sample therefore costs about 1.4 to 1.5 times the time points of
+a sign-off sample. Of the samples that stopped in the CI run of 5ae4355 (0 C
+seeds 5, 12, 14, 21, 27 and 39, 70 C seeds 28 and 40), only 0 C seed 5 was
+run on this commit, by hand at 1 us. Its mismatch-free frame read 82 on every
+pixel, and its own frame stopped at 17.14 us with "timestep too small" at a
+bench diode, so the sample failed with both logs in its run folder. A
+sample's own frame is the same simulation as before up to its last lock, so
+the other stops are expected to stay. None of the eight has been run with the
+10 ns cap.
