@@ -394,9 +394,10 @@ unless a run is named.
    * - C5
      - CI took 79 minutes on 8 cores.
      - breaks CI on a smaller machine
-     - The mismatch-free test frame is shared by the samples of a corner and
-       temperature, the second frame runs at typical only and beside the
-       first, and the two configurations run side by side. The test frames'
+     - The mismatch-free test frame was shared by the samples of a corner
+       and temperature (withdrawn under R24, because runs share no results),
+       the second frame runs at typical only and beside the first, and the
+       two configurations run side by side. The test frames'
        return to reltol 1e-4 (C1) gave back about half of it
        (``doc/notes/frame-cpu.rst``).
      - CI took 65 minutes. Open, in the pending list as ``ci_time``.

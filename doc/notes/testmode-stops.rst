@@ -193,9 +193,10 @@ A single deck can't show that no other draw stops at 1e-4. The 80-sample CI
 run is that test.
 
 The cost is about 1.9 times the time points of a test frame, and about
-1.3 times the analysis time in the comparison above. The nominal frame
-shared per corner and temperature, which is being done on another branch,
-gives back part of it.
+1.3 times the analysis time in the comparison above. Sharing the nominal
+frame between the samples of a corner and temperature gave back part of it
+for a while. Each sample now runs its own nominal frame, because runs share no
+results (``doc/notes/frame-cpu.rst``).
 
 The bench photodiode keeps its 100 ohm. It was added against the offset-bench
 stops, whose cause turned out to be the lock latch
