@@ -21,14 +21,17 @@ ciref iref 0 10f
 cirefloop irefloop 0 10f
 
 * code bits from a counter: 1 ns edges through a standard-cell output resistance
+* Each bit is one period of a PWL, repeated from the middle of its low phase. A periodic pulse
+* folds time at its rising edge, and ngspice then drops the breakpoint at the end of that edge
+* at some periods, so the whole edge fell into one step (doc/notes/dac-bench-timestep.rst).
 .param tstart=2u rdrive=3k
-vc0 c0s 0 pulse(0 {vdd} {tstart+1u-0.5n} 1n 1n {1u-1n} 2u)
-vc1 c1s 0 pulse(0 {vdd} {tstart+2u-0.5n} 1n 1n {2u-1n} 4u)
-vc2 c2s 0 pulse(0 {vdd} {tstart+4u-0.5n} 1n 1n {4u-1n} 8u)
-vc3 c3s 0 pulse(0 {vdd} {tstart+8u-0.5n} 1n 1n {8u-1n} 16u)
-vc4 c4s 0 pulse(0 {vdd} {tstart+16u-0.5n} 1n 1n {16u-1n} 32u)
-vc5 c5s 0 pulse(0 {vdd} {tstart+32u-0.5n} 1n 1n {32u-1n} 64u)
-vc6 c6s 0 pulse(0 {vdd} {tstart+64u-0.5n} 1n 1n {64u-1n} 128u)
+vc0 c0s 0 pwl(0 0 {0.5u-0.5n} 0 {0.5u+0.5n} {vdd} {1.5u-0.5n} {vdd} {1.5u+0.5n} 0 2u 0) r=0 td={tstart+0.5u}
+vc1 c1s 0 pwl(0 0 {1u-0.5n} 0 {1u+0.5n} {vdd} {3u-0.5n} {vdd} {3u+0.5n} 0 4u 0) r=0 td={tstart+1u}
+vc2 c2s 0 pwl(0 0 {2u-0.5n} 0 {2u+0.5n} {vdd} {6u-0.5n} {vdd} {6u+0.5n} 0 8u 0) r=0 td={tstart+2u}
+vc3 c3s 0 pwl(0 0 {4u-0.5n} 0 {4u+0.5n} {vdd} {12u-0.5n} {vdd} {12u+0.5n} 0 16u 0) r=0 td={tstart+4u}
+vc4 c4s 0 pwl(0 0 {8u-0.5n} 0 {8u+0.5n} {vdd} {24u-0.5n} {vdd} {24u+0.5n} 0 32u 0) r=0 td={tstart+8u}
+vc5 c5s 0 pwl(0 0 {16u-0.5n} 0 {16u+0.5n} {vdd} {48u-0.5n} {vdd} {48u+0.5n} 0 64u 0) r=0 td={tstart+16u}
+vc6 c6s 0 pwl(0 0 {32u-0.5n} 0 {32u+0.5n} {vdd} {96u-0.5n} {vdd} {96u+0.5n} 0 128u 0) r=0 td={tstart+32u}
 rc0 c0s c0 {rdrive}
 rc1 c1s c1 {rdrive}
 rc2 c2s c2 {rdrive}
