@@ -53,16 +53,22 @@ signoff prints each figure and judges it against the rows of
 Results
 -------
 
-Every figure below is from the schematic, in the run of
-``make crossings-periphery`` with the cells as committed (the comparator with
-the boost on its second stage, ``doc/notes/decision-delay-fast.rst``), except
-the ``dac`` column at ``ss_high_supply``. There the bench stopped in ngspice at
-75.00 us, on the first step after a code edge, with "timestep too small" named
-at node ``iref`` (see ``doc/notes/dac-bench-timestep.rst``), as it had on the
-comparator before the previous one. On the previous comparator it ran through.
-Its figures come from a plain ngspice run of the same deck with the
-staircase's maximum step at 10 ns, the reference setting of that note. The
-stop is a miss of the bench, not of the block, and stands in the pending list.
+Every figure below is from the schematic. The bias and request rows come from
+the run of ``make crossings-periphery`` with the cells as committed (the
+comparator with the boost on its second stage,
+``doc/notes/decision-delay-fast.rst``). The ramp rows come from a later run of
+the ``dac`` bench alone on commit 97379dd:
+
+.. code-block:: sh
+
+   signoff sim tests/cases/periphery-crossings.toml dac -j 1 --out build/crossings_periphery \
+     --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
+
+Before that commit the bench stopped in ngspice at ``ss_high_supply``, at
+75.00 us on a code edge, because its periodic code sources lost the
+breakpoint at the end of some edges (``doc/notes/dac-bench-timestep.rst``).
+The code bits are now PWL sources, and the bench runs through at every
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -112,10 +118,10 @@ stop is a miss of the bench, not of the block, and stands in the pending list.
      - 76.2
    * - ramp settling (LSB)
      - 0.5
-     - 0.038
-     - 0.042
-     - 0.132
-     - 0.247
+     - 0.041
+     - 0.041
+     - 0.131
+     - 0.248
    * - ramp buffer phase margin (deg)
      - 60
      - 70.2
@@ -124,13 +130,13 @@ stop is a miss of the bench, not of the block, and stands in the pending list.
      - 69.0
    * - ramp top (V)
      - 0.594 to 0.600
-     - 0.59805
+     - 0.59804
      - 0.59801
      - 0.59976
      - 0.59759
    * - ramp bottom (V)
      - 0.040 to 0.060
-     - 0.05009
+     - 0.05008
      - 0.05001
      - 0.05016
      - 0.05083
@@ -195,10 +201,10 @@ CPU seconds of each run, as ngspice reports it at the end of the log:
      - 17.4
      - 23.8
    * - dac
-     - 410 (10 ns step)
-     - 257
-     - 259
-     - 318
+     - 192
+     - 199
+     - 173
+     - 200
    * - aer
      - 3.8
      - 5.0
