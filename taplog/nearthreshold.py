@@ -81,9 +81,23 @@ def ramp_points(node_v, overdrives_mv):
     return points
 
 
+def control_points(stop):
+    """PXRST and CMPEN of every period as explicit points, so that ngspice keeps a breakpoint at each edge."""
+    pxrst, cmpen = [], []
+    for index in range(max(round(stop / PERIOD), 1)):
+        start = index * PERIOD
+        pxrst += [(start, "vddpix"), (start + RESET_END - 10e-9, "vddpix"), (start + RESET_END, 0),
+                  (start + PERIOD - 10e-9, 0)]
+        cmpen += [(start, 0), (start + ENABLE, 0), (start + ENABLE + 10e-9, "vddpix"),
+                  (start + PERIOD - 20e-9, "vddpix"), (start + PERIOD - 10e-9, 0)]
+    return {"pxrst": pxrst, "cmpen": cmpen}
+
+
 def deck_text(header, netlist, root, points, stop, max_step, names, level=LEVEL_V):
     """Repeated short test frames on the cluster, one ramp level each, bias from the bias block."""
     pwl = "\n".join(f"+ {time:.10g} {value:.9f}" for time, value in points)
+    controls = {name: "\n".join(f"+ {time:.10g} {{{level}}}" for time, level in edges)
+                for name, edges in control_points(stop).items()}
     saves = [f"v({names[p][s]})" for p in PIXELS for s in ("o2", "outb", "req")]
     aliases = "\n".join(f"let {column_name(p, s)} = v({names[p][s]})" for p in PIXELS for s in ("o2", "outb", "req"))
     written = " ".join(["ramp", "vddpix"] + [f"pd_{c}_{r}" for c, r in PIXELS]
@@ -107,9 +121,13 @@ VTB tbs 0 {level:g}
 RTB tbs tbus 1k
 
 * one short frame a period: reset, enable, a step to the period's level
-VPX pxrst 0 pulse({{vddpix}} 0 {RESET_END - 10e-9:.6g} 10n 10n {PERIOD - RESET_END - 10e-9:.6g} {PERIOD:.6g})
+VPX pxrst 0 pwl(
+{controls["pxrst"]}
++ )
 VTE testen 0 pwl(0 0 0.25u 0 0.26u {{vddpix}})
-VCE cmpen 0 pulse(0 {{vddpix}} {ENABLE:.6g} 10n 10n {PERIOD - ENABLE - 30e-9:.6g} {PERIOD:.6g})
+VCE cmpen 0 pwl(
+{controls["cmpen"]}
++ )
 RA0 ackr0 0 1k
 RA1 ackr1 0 1k
 RA2 ackc0 0 1k
