@@ -30,14 +30,14 @@ regeneration starts well under the output inverter's threshold:
      - det, VBP, VDDPIX
      - 0.3u/0.25u
      - trigger load, 30 nA (slow) to 83 nA (fast)
-   * - XMB
-     - bst, det, VDDPIX
-     - 0.8u/0.13u
-     - boost switch, gate on ``det`` instead of ``outb``
    * - XMBC
-     - o2, vbl, bst
+     - bst, VBP, VDDPIX
      - 0.8u/1u
-     - boost source, 73 to 85 nA (was 0.8u/2u, 40 nA)
+     - boost source, 73 to 85 nA (was o2, vbl, bst and 0.8u/2u, 40 nA)
+   * - XMB
+     - o2, det, bst
+     - 0.8u/0.13u
+     - boost switch (was bst, outb, VDDPIX)
    * - XMOP
      - outb, o2, VDDPIX
      - 0.3u/0.25u
@@ -55,6 +55,13 @@ The trigger's load takes its gate from VBP, not from the switched ``vbl``, so
 therefore starts off. A load on ``vbl`` would leave ``det`` to leak low while
 the comparator is off, and the boost would come on together with XM6 at every
 enable.
+
+The boost source XMBC also takes its gate from VBP and sits on the supply
+side, with the switch XMB between it and o2. Whenever the switch is off, XMBC
+holds ``bst`` at VDDPIX, and no current flows. With the switch on the supply
+side as before, ``bst`` floated down to about 0.25 V between two devices that
+were off, and XMB pulled it back up within nanoseconds at the trigger's snap
+(attempt 5).
 
 The switching levels come from DC sweeps of each stage alone at each corner,
 the trigger with its load driven by a 2u/2u diode at 100 nA:
@@ -110,7 +117,9 @@ Layout
 ------
 
 In ``layout/cluster.py`` XMDP has its own strip in the comparator's PMOS row,
-just before XMGP, and XMDN shares a strip with XMON2 on VSS. XM7 now shares its
+just before XMGP, and XMDN shares a strip with XMON2 on VSS. The boost strip
+reads VDDPIX, XMBC, ``bst``, XMB, o2, XM6, VDDPIX, so XMB's drain shares XM6's
+o2 column as XMBC's did. XM7 now shares its
 strip with XMON. ``cmp_det`` takes the empty slot between ``en`` and
 ``cmp_tail`` in the comparator channel. The pixel stays 46.32 by 32.91 um and
 the cluster 104.92 by 66.18 um. In pixel (0, 0) ``det`` carries 5.8 fF of
@@ -140,3 +149,78 @@ The frame's 135.1 nW (limit 250 nW) therefore moves by well under 1 nW.
 The locked pixel keeps XMDN's leakage, because XMDP is on from VBP while o2 is
 held low. The locked bench at fast reads 8745 pA, 332 pA above the 8413 pA
 before (the stretch row's limit is 200 pA).
+
+Attempts
+--------
+
+Attempts 1 to 4 were run on a copy of an extracted netlist with the devices
+changed by hand, before they were drawn: attempts 1 and 2 on the extraction of
+commit f619207 with the trigger added to every pixel (1.5 fF on ``det``,
+0.5 fF more on o2), attempt 4 on the extraction of the drawn attempt 3. Two
+decks were used. The first is the near-threshold bench as it stood while it
+was being written (``taplog/nearthreshold.py``: one short test frame per
+level, CMPEN 2 us before the step, 10 us after it). The second is a copy of
+the deck that ``signoff sim signoff/taplog.toml delay`` writes, with the ramp
+stepped from 0.3 mV under the node to each overdrive and run for 10 us after
+the step. Both ran at the bench's 20 ns maximum step. Overdrives are
+nominal, and the "rest" is o2 at the end of a run without a request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Slow
+     - Outcome
+   * - 1: trigger XMDN 0.15u/0.5u with a 0.3u/2u load (15 nA), XMBC
+       unchanged (0.8u/2u)
+     - Bench draft, 22 levels: ngspice stopped with "timestep too small" at
+       73.39 us as all four triggers snapped together (o2 at 0.33 V). Alone
+       at 0.25 mV it fired, ``outb`` 20% to 80% in about 25 ns.
+     - Dropped. At fast the same deck stopped at 69.10 us. Alone at 0.25 mV,
+       o2 stopped at 0.48 V with ``outb`` in mid-supply for more than 100 ns,
+       and the trigger fell at CMPEN (o2 glitch 0.16 V, trigger 0.10 V).
+   * - 2: XMDN 0.15u/0.25u, load 0.6u/2u (30 nA), XMBC 0.8u/1u
+     - Bench draft, 22 levels: ran through, ``outb`` at most 17.2 ns in
+       mid-supply (27.2 ns at fast). Every level fired, because the ramp line
+       was still settling from CMPEN.
+     - Dropped: in the delay deck at fast it fired 7.4 us after CMPEN with
+       the ramp 0.3 mV under the node (trigger 0.13 V at fast).
+   * - 3: XMDN 0.15u/0.13u, load 0.15u/0.13u (trigger 0.39, 0.33 and
+       0.27 V), drawn
+     - ``signoff sim signoff/taplog.toml delay --corner slow`` gave no
+       figure: the row request fell before the step, as o2 followed the ramp
+       line's settling after CMPEN past 0.39 V.
+     - Dropped. The delay deck at fast held the line (o2 at most 0.11 V
+       before the step) and fired from 0.4 mV with at most 20 ns in
+       mid-supply.
+   * - 4a: as 3 with a 0.3u/0.25u load (0.46, 0.36, 0.25 V)
+     - Delay deck: held the line (o2 at most 0.440 V before the step, ``det``
+       at least 1.024 V). 0.30 mV rests at 0.418 V, 0.35 mV fires with o2 at
+       0.541 V at ``outb``'s 80%, so the margin on that grid is 123 mV.
+     - Taken, with the output inverter of 5.
+   * - 4b: as 3 with a 0.6u/0.5u load (0.49, 0.38, 0.26 V)
+     - Delay deck: as 4a (o2 at most 0.443 V before the step, 0.30 mV rests at
+       0.418 V).
+     - Dropped: the trigger lies within 30 mV of the output inverter at slow.
+   * - 5: 4a with XMOP 0.3u/0.25u, drawn (commit a852985)
+     - Near-threshold bench: 14.4 ns in mid-supply, rest margin 108 mV. Delay
+       273 ns, kick bench 1 LSB.
+     - Dropped: 3 of 40 slow offset samples stopped in ngspice (below).
+   * - 6: 5 with XMBC from VBP on the supply side and XMB on o2, drawn
+       (commit 22120bd)
+     - See Results.
+     - Taken.
+
+Attempt 5 on its own extraction met every row that was run on it, at tt, slow
+and fast (near-threshold, delay, kick, leak), except the offset sigma: samples
+24 and 33 stopped with "timestep too small" at 32.21 us and 36.37 us, and
+sample 39 at 2.003 us, just after the reset's release. Sample 24 rerun with
+every comparator node saved stopped at the same instant, in the trigger's
+snap of pixel (0, 0): o2 at 0.48 V, ``det`` falling through 0.75 V, and
+``bst`` at 0.26 V, the level to which it had floated while both XMB and XMBC
+were off. The same extraction edited by hand to the connections of attempt 6
+(same devices in the same order, so the same draws) ran all three samples
+through: -0.74 mV, 1.47 mV and 1.80 mV for samples 24, 33 and 39. The stops
+of attempt 1 also came at the trigger's snap and had the same floating
+``bst``.
