@@ -52,17 +52,18 @@ XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * and equal inputs reach it. The slow trip sits above the 0.44 V that o2 reaches while the ramp line
 * settles after CMPEN 0.3 mV under the node.
 XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
-* 30 nA (slow) to 83 nA (fast) from VBP while o2 is high, and nothing while o2 rests low
-XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
+* from VBP while o2 is high, and nothing while o2 rests low; a short load tracks the short NMOS
+XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.6u l=0.13u m={mult}
 
 * boosting transistor
 * Once det falls, XMB opens and XMBC adds about 80 nA to XM6's 40 nA on o2.
-* XMBC sits on the supply side with its gate on VBP, so bst is held at VDDPIX whenever the switch is
-* off. With the switch on the supply side, bst floated down to 0.25 V and XMB pulled it back up at
-* the trigger's snap, and 2 of 40 slow offset samples stopped there in ngspice.
+* XMBC sits on the supply side, so bst is held at VDDPIX while the comparator is on and the switch
+* is off. With the switch on the supply side, bst floated down to 0.25 V and XMB pulled it back up
+* at the trigger's snap, and 2 of 40 slow offset samples stopped there in ngspice. Its gate stays on
+* vbl, so a locked pixel has no path from VDDPIX through the boost into o2.
 * twice XM6's current at half its length, because o2's rise kicks n1 up through XM5 and a copy of
 * XM6 alone then left o2 parked at the output inverter's threshold at fast
-XMBC bst VBP VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
+XMBC bst vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
 * as wide as XMBC, to share its strip and XM6's o2 diffusion; off, it leaks about 1 nA at fast, 70 C
 XMB o2 det bst VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 

@@ -24,7 +24,7 @@ SIZES = {
     "XM6": (0.8, 2.0, 1),
     "XM7": (0.15, 0.13, 1),
     "XMDN": (0.15, 0.13, 1),
-    "XMDP": (0.3, 0.25, 1),
+    "XMDP": (0.6, 0.13, 1),
     "XMBC": (0.8, 1.0, 1),
     "XMB": (0.8, 0.13, 1),
     "XMOP": (0.3, 0.25, 1),
@@ -101,7 +101,7 @@ COMPARATOR_P = [
     "dummy XM1",
     # The boost's switch shares XM6's o2 column, so o2 gets no stub of its own. A separate switch
     # on o2 added 1.9 fF to o2 and slowed the decision.
-    "VDDPIX XMBC:VBP cmp_bst XMB:cmp_det cmp_o2 XM6:cmp_vbl VDDPIX",
+    "VDDPIX XMBC:cmp_vbl cmp_bst XMB:cmp_det cmp_o2 XM6:cmp_vbl VDDPIX",
     "VDDPIX XMOP:cmp_o2 cmp_outb",
     "VDDPIX XMOP2:cmp_outb out",
     "VDDPIX XMENP:en cmp_enb",
