@@ -46,11 +46,11 @@ XM6 o2 vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=2u m={mult}
 XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 
 * boost trigger
-* A stage of its own on o2 starts the boost at 0.46 V (slow), 0.36 V (tt) or 0.25 V (fast), under
+* A stage of its own on o2 starts the boost at 0.46 V (slow), 0.39 V (tt) or 0.31 V (fast), under
 * the output inverter, so o2 either rests below it or snaps through.
 * Both devices are short. A 0.25u or longer NMOS trips at 0.13 V at fast, where o2's glitch at CMPEN
-* and equal inputs reach it. The slow trip sits above the 0.44 V that o2 reaches while the ramp line
-* settles after CMPEN 0.3 mV under the node.
+* and equal inputs reach it. The trip sits above the 0.44 V (slow) and 0.22 V (fast) that o2 reaches
+* while the ramp line settles after CMPEN 0.3 mV under the node (doc/notes/comparator-near-threshold.rst).
 XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * from VBP while o2 is high, and nothing while o2 rests low; a short load tracks the short NMOS
 XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.6u l=0.13u m={mult}

@@ -28,10 +28,10 @@ regeneration starts well under the output inverter's threshold:
      - trigger input
    * - XMDP
      - det, VBP, VDDPIX
-     - 0.3u/0.25u
-     - trigger load, 30 nA (slow) to 83 nA (fast)
+     - 0.6u/0.13u
+     - trigger load
    * - XMBC
-     - bst, VBP, VDDPIX
+     - bst, vbl, VDDPIX
      - 0.8u/1u
      - boost source, 73 to 85 nA (was o2, vbl, bst and 0.8u/2u, 40 nA)
    * - XMB
@@ -56,11 +56,11 @@ therefore starts off. A load on ``vbl`` would leave ``det`` to leak low while
 the comparator is off, and the boost would come on together with XM6 at every
 enable.
 
-The boost source XMBC also takes its gate from VBP and sits on the supply
-side, with the switch XMB between it and o2. Whenever the switch is off, XMBC
-holds ``bst`` at VDDPIX, and no current flows. With the switch on the supply
-side as before, ``bst`` floated down to about 0.25 V between two devices that
-were off, and XMB pulled it back up within nanoseconds at the trigger's snap
+The boost source XMBC sits on the supply side, with the switch XMB between it
+and o2. While the comparator is on and the switch is off, XMBC holds ``bst``
+at VDDPIX, and no current flows. With the switch on the supply side as
+before, ``bst`` floated down to about 0.25 V between two devices that were
+off, and XMB pulled it back up within nanoseconds at the trigger's snap
 (attempt 5).
 
 The switching levels come from DC sweeps of each stage alone at each corner,
@@ -74,9 +74,9 @@ the trigger with its load driven by a 2u/2u diode at 100 nA:
      - tt
      - fast
    * - trigger, ``det`` at half supply
-     - 0.456 V
-     - 0.355 V
-     - 0.249 V
+     - 0.458 V
+     - 0.388 V
+     - 0.305 V
    * - output inverter, ``outb`` at 80% (0.3u/0.25u PMOS)
      - 0.543 V
      - 0.548 V
@@ -88,9 +88,11 @@ the trigger with its load driven by a 2u/2u diode at 100 nA:
 
 The trigger's threshold has to lie in a window at every corner:
 
-- At fast it must stay above o2's glitch at CMPEN and above the level that o2
-  reaches with equal inputs. Both are under 0.2 V. A trigger with a 0.25u or
-  longer NMOS trips at 0.13 V or lower at fast (attempts 1 and 2).
+- At fast it must stay above o2's glitch at CMPEN, above the level that o2
+  reaches with equal inputs, and above the 0.22 V that o2 reaches in the delay
+  bench while the ramp line settles (below). A trigger with a 0.25u or longer
+  NMOS trips at 0.13 V or lower at fast (attempts 1 and 2), and one at
+  0.249 V let the delay bench fire before its step (attempt 6).
 - At slow it must stay above the 0.44 V that o2 reaches in the delay bench
   while the ramp waits 0.3 mV under the node. The ramp line itself settles for
   about 10 us after CMPEN, as the array's comparators on it settle, and rises
@@ -103,7 +105,9 @@ The trigger's threshold has to lie in a window at every corner:
   the point where the loop engages.
 
 Short devices on both sides spread the threshold least over the corners,
-because a 0.13u NMOS and a 0.25u PMOS load shift together. The wider output
+because the threshold of a 0.13u NMOS and the current of a 0.13u PMOS load
+from VBP both move the same way from slow to fast. The spread is 0.15 V, where
+a 0.25u NMOS with a 2 um load spreads by 0.24 V. The wider output
 inverter PMOS raises its switching level by 24 mV at slow and 89 mV at fast
 with the same gate area as before, which adds to the margin at slow.
 
@@ -209,6 +213,12 @@ nominal, and the "rest" is o2 at the end of a run without a request.
      - Dropped: 3 of 40 slow offset samples stopped in ngspice (below).
    * - 6: 5 with XMBC from VBP on the supply side and XMB on o2, drawn
        (commit 22120bd)
+     - Near-threshold bench: 16.9 ns in mid-supply, rest margin 108.8 mV.
+       Delay 288 ns, kick bench 1 LSB.
+     - Dropped: the delay bench at fast fired 7.7 us after CMPEN, before its
+       step, and the locked bench at fast read 10761 pA.
+   * - 7: 6 with the trigger load 0.6u/0.13u (0.46, 0.39, 0.31 V) and XMBC's
+       gate back on ``vbl``, drawn (commit b00c384)
      - See Results.
      - Taken.
 
@@ -224,3 +234,15 @@ were off. The same extraction edited by hand to the connections of attempt 6
 through: -0.74 mV, 1.47 mV and 1.80 mV for samples 24, 33 and 39. The stops
 of attempt 1 also came at the trigger's snap and had the same floating
 ``bst``.
+
+Attempt 6 held ``bst`` at VDDPIX, and with it XMB's switch acted at once as
+``det`` fell. At fast the ramp line's settling after CMPEN (0.44 mV over the
+node 7 us after CMPEN) took o2 to 0.22 V, 30 mV under the trigger's 0.249 V,
+and the loop ran away. With XMBC on VBP, a locked pixel also leaked from
+VDDPIX through XMBC and the closed XMB into o2 and XM7. Attempt 7 raises the
+trigger at fast by 56 mV with a shorter, wider load, which leaves it at slow
+where it was, and puts XMBC's gate back on ``vbl``, which is at VDDPIX while
+the comparator is off. While the comparator is on, XMBC still holds ``bst``
+at VDDPIX. While it is off, ``bst`` floats between two devices that are off,
+as it did before this change, and XMBC charges it back to VDDPIX at CMPEN,
+well before o2 can reach the trigger.
