@@ -52,7 +52,8 @@ XM7 o2 enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
 * and equal inputs reach it. The trip sits above the 0.44 V (slow) and 0.22 V (fast) that o2 reaches
 * while the ramp line settles after CMPEN 0.3 mV under the node (doc/notes/comparator-near-threshold.rst).
 XMDN det o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
-* from VBP while o2 is high, and nothing while o2 rests low; a short load tracks the short NMOS
+* 40 nA (slow), 150 nA (tt) or 370 nA (fast) from VBP while o2 is high, and nothing while o2 rests
+* low; a short load tracks the short NMOS
 XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.6u l=0.13u m={mult}
 
 * boosting transistor

@@ -136,23 +136,40 @@ trigger's threshold, so it does no harm.
 Power
 -----
 
-The frame bench was not run on this change. The estimate below comes from the
-branch currents of the DC runs above.
+The frame bench was not run on this change. The estimate below comes from DC
+operating points of the trigger and boost devices alone at each corner, with
+VBP from a 2u/2u diode at 100 nA.
 
-- At rest, with o2 near 0.05 V, the trigger draws XMDN's leakage: 3.5 pA at
-  tt and 0.29 nA at fast, 70 C.
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - slow
+     - tt
+     - fast
+   * - trigger load XMDP, ``det`` at 0.3 V
+     - 39 nA
+     - 145 nA
+     - 366 nA
+   * - boost source XMBC
+     - 73 nA
+     - 78 nA
+     - 85 nA
+   * - trigger input XMDN off (o2 at 0 V)
+     - 0.04 pA
+     - 3.5 pA
+     - 0.29 nA
+
+- While o2 rests low, the trigger draws only XMDN's leakage, 3.5 pA at tt.
 - From a pixel's fire to its lock, one or two 1 us code cycles in a 514 us
-  frame, the trigger load (48 nA at tt) and XMBC (78 nA at tt) flow where the
-  old boost drew 40 nA. That adds about 0.3 nW averaged at 1.2 V.
+  frame, the trigger load and XMBC draw about 220 nA at tt where the old boost
+  drew 40 nA. That adds 0.4 to 0.9 nW averaged at 1.2 V.
 - A pixel that crawls through the trigger's threshold draws up to the load's
-  current for as long as it crawls. In a normal frame o2 crosses it within a
-  fraction of a code, so its share is under 0.1 nW.
+  current while it crawls. In a normal frame the ramp moves 4.33 mV a
+  microsecond and o2 crosses the threshold within a fraction of a code, so its
+  share is under 0.1 nW.
 
-The frame's 135.1 nW (limit 250 nW) therefore moves by well under 1 nW.
-
-The locked pixel keeps XMDN's leakage, because XMDP is on from VBP while o2 is
-held low. The locked bench at fast reads 8745 pA, 332 pA above the 8413 pA
-before (the stretch row's limit is 200 pA).
+The frame's 135.1 nW (limit 250 nW) should therefore rise by about 1 nW.
 
 Attempts
 --------
@@ -246,3 +263,92 @@ the comparator is off. While the comparator is on, XMBC still holds ``bst``
 at VDDPIX. While it is off, ``bst`` floats between two devices that are off,
 as it did before this change, and XMBC charges it back to VDDPIX at CMPEN,
 well before o2 can reach the trigger.
+
+Results
+-------
+
+Every figure below comes from the extracted cluster of commit b00c384 (the
+layout and netlist of the later commits are the same), through ``signoff sim
+signoff/taplog.toml BENCH --corner C`` with the bench named in the first
+column, and offsets from ``--samples 40``. The figures before come from the
+README's table (clean-clone CI run of commit 5ae4355) and, for the
+near-threshold rows, from ``doc/notes/near-threshold-bench.rst`` (commit
+c038f2c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Limit
+     - tt before, after
+     - slow before, after
+     - fast before, after
+   * - nearthreshold, ``outb_dwell_ns``
+     - at most 50
+     - 53.6, 21.3
+     - 617, 16.8
+     - 43.8, 46.8
+   * - nearthreshold, ``rest_margin_mv``
+     - at least 100
+     - 19.0, 200.5
+     - -0.5, 118.0
+     - 113.7, 315.6
+   * - nearthreshold, ``threshold_mv``
+     -
+     - 0.385, 0.335
+     - 0.340, 0.312
+     - 0.475, 0.359
+   * - delay, ``decision_ns``
+     - at most 500
+     - 272, 267.4
+     - 274, 286.6
+     - 288, 258.3
+   * - kick, ``kick_shift_lsb``
+     - at most 1
+     - 0, 0
+     - 1, 1
+     - 0, 0
+   * - leak, ``pd_shift_lsb``
+     - at most 0.72
+     - 0.01, 0.010
+     - 0.01, 0.010
+     - 0.65, 0.653
+   * - locked, ``pixel_current_pa`` (stretch)
+     - at most 200
+     -
+     -
+     - 8413, 8752
+   * - offset, sigma of 40 samples
+     - at most 5 mV
+     -
+     - 2.58, 2.18 (40 of 40 ran)
+     -
+
+At slow the highest rest is 0.436 V, at 0.3085 mV over the node, and the
+output inverter starts to switch at 0.554 V. The resting margin at slow is
+set by the two levels that bound the trigger there: the 0.44 V that the delay
+bench needs it to clear, and the output inverter's switching level, which a
+wider PMOS raises by little at slow (0.556 V at 0.45u). Two series NMOS in
+the output inverter would raise that level by 27 mV at slow (DC sweep), at the
+cost of a device and a slower fall of ``outb``. At fast ``outb`` now takes
+up to 46.8 ns from 80% to 20%, against 32.6 ns for attempt 5, whose switch sat
+on the supply side. The slow offset mean is 0.57 mV over a spread of -5.36 to
+5.20 mV. The locked pixel draws 339 pA more at fast, XMDN's leakage into the
+trigger load, which stays on from VBP while o2 is held low. The kick bench
+reads -8.3, 11.4 and -7.3 mV of kick and 0.16, 0.63 and -0.27 mV of drag at
+tt, slow and fast.
+
+``signoff run signoff/cluster.toml`` ended with SIGNOFF PASS on attempt 5
+(commit a852985): zero DRC violations, LVS match of 309 devices and 21 ports,
+6943.9 um2, a cluster decision delay of 273.0 ns at slow, and its planted
+fault caught. On the final layout ``signoff run signoff/cluster.toml --only
+drc,lvs,pex`` passed with the same counts and area. The pixel is still
+46.32 by 32.91 um.
+
+With ``tests/faults/second_stage_starved.patch`` applied to a copy of commit
+b00c384, the delay bench at slow reads 1384 ns (row limit 500 ns), so the
+fault is still caught.
+
+Not run on this change: the frame bench (pixel power is estimated above), the
+test-mode samples, the crossings, and the near-threshold bench's comparison
+of its step cap with a 10 ns reference.
