@@ -126,8 +126,8 @@ reads VDDPIX, XMBC, ``bst``, XMB, o2, XM6, VDDPIX, so XMB's drain shares XM6's
 o2 column as XMBC's did. XM7 now shares its
 strip with XMON. ``cmp_det`` takes the empty slot between ``en`` and
 ``cmp_tail`` in the comparator channel. The pixel stays 46.32 by 32.91 um and
-the cluster 104.92 by 66.18 um. In pixel (0, 0) ``det`` carries 5.8 fF of
-wiring, and o2 carries 5.6 fF (4.9 fF before).
+the cluster 104.92 by 66.18 um. In pixel (0, 0) of the extraction of commit
+b00c384, ``det`` carries 6.3 fF of wiring and o2 6.0 fF (4.9 fF before).
 
 Because ``det`` runs beside ``en``, it is lifted to about 1.27 V at CMPEN at
 slow and settles back within about 1 us. That moves it away from the
