@@ -349,6 +349,14 @@ With ``tests/faults/second_stage_starved.patch`` applied to a copy of commit
 b00c384, the delay bench at slow reads 1384 ns (row limit 500 ns), so the
 fault is still caught.
 
+Two test-mode samples at slow, 0 C were run by hand on the same extraction
+(``python3 -m taplog.testmode`` with the seed set in the header, as
+``doc/tester.rst`` describes): seeds 5 and 14, both of which stopped in the CI
+run of 5ae4355. Both ran through, with every pixel's mismatch-free code 82 and
+a code error of 1 LSB, in 3709 and 4552 time points of their own frames.
+Because the cluster now has eight more devices, every seed draws its mismatch
+in another order than before, so these are not the circuits that stopped.
+
 Not run on this change: the frame bench (pixel power is estimated above), the
-test-mode samples, the crossings, and the near-threshold bench's comparison
+80 test-mode samples, the crossings, and the near-threshold bench's comparison
 of its step cap with a 10 ns reference.
