@@ -69,7 +69,7 @@ XMBC bst vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}
 XMB o2 det bst VDDPIX sg13_lv_pmos w=0.8u l=0.13u m={mult}
 
 * output inverter
-* The wide PMOS lifts the switching point to 0.54 V (slow, tt) and 0.57 V (fast) with the gate
+* The wide PMOS lifts the switching point to 0.55 V (slow), 0.56 V (tt) and 0.57 V (fast) with the gate
 * area of the 0.15u/0.5u before it, so it stands further above the boost trigger.
 XMOP outb o2 VDDPIX VDDPIX sg13_lv_pmos w=0.3u l=0.25u m={mult}
 XMON outb o2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m={mult}
