@@ -186,8 +186,8 @@ Reference runs
 --------------
 
 The bench takes the maximum time step of both frames from the environment
-variable ``TAPLOG_TEST_MAX_STEP_NS``, in nanoseconds. Unset, it is 1000
-(1 us), the setting of every sign-off run, and a value above 1000 fails the
+variable ``TAPLOG_TEST_MAX_STEP_NS``, in nanoseconds. Unset, it is 20, the
+setting of every sign-off run, and a value above 20 fails the
 sample. A reference run keeps the header's reltol of 1e-4 and caps the step
 at 10 ns, and its log says so:
 

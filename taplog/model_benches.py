@@ -383,7 +383,8 @@ set wr_vecnames
 save {readout} {pds} v(ramp) {" ".join(locks)}
 * stop once all four pixels have locked after the frame reset
 stop when time > 3u {" ".join(f"when {node} > 0.5" for node in locks)}
-tran 100n {cycles + 1}u 0 1u
+* capped at 20 ns as the test-mode frames, so that no step carries a pixel's snap and fire together
+tran 100n {cycles + 1}u 0 20n
 
 * run three cycles more, so that the read port puts out the last burst
 delete all

@@ -13,7 +13,10 @@ PIXELS = [(0, 0), (1, 0), (0, 1), (1, 1)]
 LEVEL_V = 0.40
 LEVEL_VARIABLE = "TAPLOG_TEST_LEVEL"
 STEP_VARIABLE = "TAPLOG_TEST_MAX_STEP_NS"
-MAX_STEP_NS = 1000
+# A 1 us cap let a step of about 50 ns carry a pixel's whole snap, fire latch and request in one
+# Newton solve, which ran off to NaN in 2 of 4 samples (doc/notes/testmode-stops.rst), and it moves
+# the decision time of a pixel near its threshold by 30 to 50%. 20 ns is the delay bench's cap.
+MAX_STEP_NS = 20
 RAMP_BOTTOM_V = 0.05
 LSB_V = 0.55 / 127
 # Mismatch-free crossings at slow, 1.08 V on the current comparator, by level and temperature.
@@ -75,7 +78,7 @@ def parse_level(text):
 
 
 def parse_step(text):
-    """Maximum time step in ns, 1 us unless a smaller cap is asked for a reference run."""
+    """Maximum time step in ns, 20 ns unless a smaller cap is asked for a reference run."""
     if text is None or not text.strip():
         return MAX_STEP_NS
     try:

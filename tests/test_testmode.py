@@ -180,23 +180,23 @@ def test_nominal_frame_passes_the_step_on(tmp_path, monkeypatch):
 
 
 def test_step_is_parsed_or_fails():
-    print("the step cap is 1 us unless a smaller one is asked; garbage or a larger one fails")
+    print("the step cap is 20 ns unless a smaller one is asked; garbage or a larger one fails")
     from taplog.testmode import MAX_STEP_NS, parse_step
-    assert parse_step(None) == MAX_STEP_NS == 1000
-    assert parse_step("") == 1000 and parse_step("  ") == 1000
-    assert parse_step("10") == 10 and parse_step("1000") == 1000
-    for text in ("10n", "ten", "0", "-10", "1001", "2000", "nan", "inf"):
+    assert parse_step(None) == MAX_STEP_NS == 20
+    assert parse_step("") == 20 and parse_step("  ") == 20
+    assert parse_step("10") == 10 and parse_step("20") == 20
+    for text in ("10n", "ten", "0", "-10", "21", "1000", "nan", "inf"):
         with pytest.raises(ForcedFrameError):
             parse_step(text)
 
 
 def test_deck_caps_the_step():
-    print("the deck's transient takes the step cap, 1 us when none is given")
+    print("the deck's transient takes the step cap, 20 ns when none is given")
     from taplog.testmode import deck_text
     locks = [f"v(l{n})" for n in range(4)]
-    assert "\ntran 100n 37u 0 1000n\n" in deck_text("h", "n", "/root", 81, 36, locks)
+    assert "\ntran 100n 37u 0 20n\n" in deck_text("h", "n", "/root", 81, 36, locks)
     deck = deck_text("h", "n", "/root", 81, 36, locks, 0.4, 10)
-    assert "\ntran 100n 37u 0 10n\n" in deck and "1000n" not in deck
+    assert "\ntran 100n 37u 0 10n\n" in deck and "20n" not in deck
 
 
 def test_deck_reads_out_after_the_last_lock():
@@ -256,7 +256,7 @@ def test_each_sample_runs_both_frames_in_its_own_folder(tmp_path, monkeypatch, c
     monkeypatch.setattr(testmode, "run_frame", frame)
     for _ in range(2):
         assert testmode.main([]) == 0
-    assert calls == [(run, "nominal", False, 81, 1000), (run, "sample", True, 78, 1000)] * 2
+    assert calls == [(run, "nominal", False, 81, 20), (run, "sample", True, 78, 20)] * 2
     output = capsys.readouterr().out
     assert "code_error_lsb = 2\n" in output and "start_code = 78\n" in output
     assert not (tmp_path / "build").exists()
