@@ -501,7 +501,11 @@ chosen overdrive over the forced node and runs for 10 us.
        pixel waits, and the 8 test-mode samples that stopped each stopped
        at such a pixel.
      - blocks the test-mode row
-     - NEAR_THRESHOLD_FIX
+     - A trigger stage of its own on o2 (XMDN 0.15u/0.13u, load XMDP
+       0.6u/0.13u from VBP) opens the boost at 0.46 V at slow, 0.39 V at tt
+       and 0.31 V at fast, under the output inverter, whose PMOS went to
+       0.3u/0.25u. The boost gives twice XM6's current, with its switch on
+       o2 (``doc/notes/comparator-near-threshold.rst``).
      - ``near_threshold_dwell`` and ``near_threshold_rest`` at every corner
        (``doc/notes/near-threshold-bench.rst``); ``test_mode`` with all 80
        samples.
@@ -510,7 +514,10 @@ chosen overdrive over the forced node and runs for 10 us.
        the request comes 30 to 50% earlier with the test frames' 1 us cap
        than with a 20 ns cap.
      - near-threshold codes in test frames not resolved
-     - STEP_CAP_FIX
+     - The near-threshold bench runs at a 20 ns cap, compared with a 10 ns
+       reference. Whole-circuit test frames moved from a 1 us to a 20 ns cap,
+       because a 1 us cap also let one step carry a pixel's snap and fire
+       (``doc/notes/testmode-stops.rst``).
      - The near-threshold bench's comparison with a 10 ns cap, and the
        samples that stopped before, rerun at a 10 ns cap
        (``doc/notes/near-threshold-bench.rst``, ``doc/notes/testmode-stops.rst``).
@@ -519,7 +526,9 @@ chosen overdrive over the forced node and runs for 10 us.
        through a result file in ``build/testmode`` behind a file lock, so 79
        of 80 samples took their reference from another run.
      - breaks the rule that runs share no results
-     - TESTMODE_FIX
+     - Each sample simulates its own mismatch-free frame in its own run
+       folder, started one code below its crossing, and the result file and
+       lock are gone (``doc/notes/frame-cpu.rst``).
      - ``test_mode`` in CI; ``tests/test_testmode.py``.
    * - R25
      - CI took 47 minutes and 278 CPU-minutes of user time in a clean clone,

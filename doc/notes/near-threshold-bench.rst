@@ -147,3 +147,74 @@ bench, which stepped 0.05 mV a period with no bisection, stopped in ngspice
 with a 100 ns maximum step ("timestep too small") at 109.3 us,
 2.3 us after the step to 0.4 mV, in the crawl: the mechanism of the test-mode
 stops. The analysis time was 244 s at slow, 246 s at tt and 293 s at fast.
+
+The comparator with the boost trigger
+-------------------------------------
+
+``signoff sim signoff/taplog.toml nearthreshold --corner C`` on commit
+b00c384, extracted cluster, with the trigger stage that opens the boost under
+the output inverter (``doc/notes/comparator-near-threshold.rst``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``outb_dwell_ns``
+     - ``rest_margin_mv``
+     - Highest rest, switching level (V)
+     - ``threshold_mv``
+     - ``slowest_request_us``
+   * - tt
+     - 21.3
+     - 200.5
+     - 0.350, 0.550
+     - 0.335
+     - 7.34
+   * - slow
+     - 16.8
+     - 118.0
+     - 0.436, 0.554
+     - 0.312
+     - 8.20
+   * - fast
+     - 46.8
+     - 315.5
+     - 0.220, 0.535
+     - 0.359
+     - 7.78
+
+Both rows are met at every corner. The thin margins are the rest at slow,
+where the trigger must stay above the level that o2 reaches while the ramp
+line settles after CMPEN, and the dwell at fast, where the output inverter
+is driven only by the boost's current. The analysis time was 262 s at tt,
+223 s at slow and 242 s at fast.
+
+Step cap against a 10 ns reference
+----------------------------------
+
+The same bench at slow with ``TAPLOG_NEAR_MAX_STEP`` unset (20 ns) and with
+``TAPLOG_NEAR_MAX_STEP=10e-9`` (commit a18a4d7, whose circuit is that of
+b00c384):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 ns
+     - 10 ns
+   * - ``outb_dwell_ns``
+     - 16.78
+     - 16.95
+   * - ``rest_margin_mv``
+     - 118.03
+     - 118.02
+   * - ``threshold_mv``
+     - 0.3116
+     - 0.3116
+   * - ``slowest_request_us``
+     - 8.20
+     - 8.22
+
+The 20 ns cap moves no figure by more than 1%, so the bench keeps it. The
+two runs took 223 s and 530 s of analysis, both on a shared machine, so that
+ratio is only rough.

@@ -280,3 +280,33 @@ and 35 ran through and read their codes. The set of stops moves with the frame's
 timing, as a step-history effect would, and the 72 samples that ran lie within
 3 LSB of the mismatch-free code. No trial of this run was made beyond the CI
 run itself.
+
+On the comparator with the boost trigger
+----------------------------------------
+
+The comparator then gained a trigger stage of its own on o2, which opens the
+boost at 0.46 V at slow, under the output inverter
+(``doc/notes/comparator-near-threshold.rst``). ``signoff sim
+signoff/taplog.toml testmode --corner slow --samples 2 --at temp=0,70`` on
+that comparator (commit a18a4d7, 1 us cap) ran every mismatch-free frame, but
+2 of the 4 measured frames stopped: 0 C sample 2 at 11.2333 us and 70 C
+sample 1 at 10.9639 us, each with "timestep too small" named at ``xd00``.
+
+The 0 C frame was run again with every comparator node saved. At the stop,
+pixel (0,0)'s o2 was rising through 0.37 V (0.15, 0.25 and 0.37 V at the last
+three points, 46 to 48 ns apart) toward the trigger, with ``det`` still at
+VDDPIX. The next step of about 50 ns would have carried the trigger's snap,
+the output inverter, the fire latch and the request in one Newton solve, and
+Newton ran off as in the stops above. The steps there were not set by the
+truncation error: with ``trtol`` at 1 or 3 both frames stopped at the same
+instants. A 100 ns cap stopped there too, and a 20 ns cap ran both frames
+through.
+
+Whole-circuit test frames (this bench and the model bench's short frames)
+therefore run at a 20 ns maximum step, the cap of the delay, offset, kick and
+near-threshold benches. A 1 us cap also moves a crawling pixel's decision by
+30 to 50% (review R23), so it was not a sound setting for a code that a
+near-threshold decision sets. With the 20 ns cap all four samples ran, and
+read a code error of 0 LSB. The measured frame took 3466 and 3786 time points
+at 0 C, against 2969 for the one that ran at 1 us, and the mismatch-free frame
+2417 against 2113.

@@ -115,7 +115,8 @@ SG13G2 kit's OSDI models under `$PDK_ROOT`, Icarus Verilog 13 (the one built
 with libvvp, for ngspice's `d_cosim`), Yosys and the OpenROAD flow scripts under
 `$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
 layout script), KLayout for the layout picture, and the sign-off command
-`signoff`. Only a last line of `SIGNOFF PASS` from
+`signoff`. `make deps` installs the Python packages with pip, and `make frame`,
+`make logic`, `make test` and CI run it first. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands on the pending list in `signoff/pending`, with its figure and reason.
 
@@ -154,7 +155,7 @@ failures included:
 
 | block | file | contents |
 |---|---|---|
-| comparator | cells/comparator.sp | PMOS-input two-stage OTA, n-well on VDDPIX, output from the ramp-side drain, tail trickle before CMPEN, and a boosting transistor that switches a second copy of the load onto the second stage once the output starts to switch |
+| comparator | cells/comparator.sp | PMOS-input two-stage OTA, n-well on VDDPIX, output from the ramp-side drain, tail trickle before CMPEN, and a boosting transistor that a trigger stage of its own on the second-stage output switches on under the output inverter's threshold, so the second stage either rests low or snaps through |
 | pixel | cells/pixel.sp | comparator, fire and lock latches, request logic, AER pull-downs, diode-short and test T-switches held at VLIFT while off |
 | cluster | cells/cluster.sp | four pixels and the PMOS diode on VDDPIX that sets every comparator's current from IBPIX |
 | bias | cells/bias.sp | PMOS beta multiplier with start-up, pnpMPA emitter-base current forced across rppd, IREF and IBPIX |
@@ -227,11 +228,11 @@ the flow are not ngspice.
 | locked | 1 | 0.7 | 0.7 |
 | cluster's delay (`signoff/cluster.toml`) | 1 | 0.7 | 0.7 |
 
-The test-mode bench dominates: each of its 80 samples simulates a test frame of
-the whole circuit at reltol 1e-4, and each code step costs about a hundred time
-points while four comparators sit near balance. The mismatch-free frame is the
-same for every sample of a corner and temperature, so the first sample to need
-it simulates it and the others read its codes. The two frames of the frame
+The test-mode bench dominates: each of its 80 samples simulates two test
+frames of the whole circuit at reltol 1e-4 and a 20 ns maximum step, its own
+mismatch-free frame and then its measured frame, and each code step costs
+about a hundred time points while four comparators sit near balance. No
+sample reads another run's results. The two frames of the frame
 bench run side by side, and so do the model bench's two short frames.
 `doc/notes/frame-cpu.rst` gives what was measured and tried on the way. The 30
 minutes planned for CI are not met, and a 2-core machine would not finish
