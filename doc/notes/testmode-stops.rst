@@ -310,3 +310,39 @@ near-threshold decision sets. With the 20 ns cap all four samples ran, and
 read a code error of 0 LSB. The measured frame took 3466 and 3786 time points
 at 0 C, against 2969 for the one that ran at 1 us, and the mismatch-free frame
 2417 against 2113.
+
+Operating points that fail on the trigger comparator
+----------------------------------------------------
+
+In the clean-clone CI run of commit 8e58ba2 some measured frames stopped
+before their first time point, with "Transient op failed, timestep too small;
+initial timepoint", named at ``xd00``: 0 C samples 15, 17 and 18 among the
+first twenty. Their mismatch-free frames ran.
+
+The cause is the boost's middle node ``bst``. XMBC takes its gate from
+``vbl``, which XMGU holds at VDDPIX while the comparator is off, and XMB takes
+its gate from ``det``, which the trigger's load holds at VDDPIX while o2 is
+low. At the operating point, with every comparator off, both devices are off
+and ``bst`` is held only by their leakage, so Newton from the kit's OSDI
+models has almost nothing to fix it by. Sample 15's deck, cut to 0.5 us, was
+run three ways by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Operating point
+   * - as in CI
+     - gmin and source stepping fail, the run stops
+   * - ``.option rshunt=1e12``
+     - found by dynamic gmin stepping
+   * - 1 Tohm from each pixel's ``bst`` to VDDPIX, nothing else
+     - found by dynamic gmin stepping
+
+So a DC path on ``bst`` alone cures it. The circuit must hold ``bst`` while
+the comparator is off. Attempt 6 of ``doc/notes/comparator-near-threshold.rst``
+held it with XMBC's gate on VBP, and was dropped because the boost then acted
+at once at fast and a locked pixel leaked through it. A hold that acts only
+while the comparator is off (a minimum PMOS from ``bst`` to VDDPIX with its
+gate on ``en``, for example) keeps attempt 7's behaviour while it is on. It
+has not been drawn or run, so ``test_mode`` stays on the pending list.
