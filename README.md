@@ -40,56 +40,54 @@ The user guide is `doc/datasheet.rst`. The real-number model is described in
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/taplog.toml` in a
-clean-clone `.ci/run` of commit 5ae4355, which exited 0 after 4222 s. The
-bias start-up and amplifier figures and the request-line edges were met in that
-run, but its folder was emptied afterwards by an aborted `signoff run
---release` before they were copied, so they come from the clean-clone run of
-commit ee6b572, whose bias block, ramp DAC and request pull-ups are the same.
-The commits after 5ae4355 change documents, the datasheet's plot script and
-the pending list. The cluster is the C-only extraction of the drawn layout in
-every row, and the bias block, ramp DAC, request pull-ups and the comparators
-that stand for the rest of the array are schematics with estimated wire loads.
-A miss stands in `signoff/pending` with its reason.
+The figures below come from `signoff sim` runs of one bench at a time on
+commit a18a4d7 and b00c384 (the same circuits and layout as the released
+commit; the later commits change comments, documents, the pending list and the
+test frames' step cap), and from the clean-clone `.ci/run` of commit 8e58ba2
+where the table says so. The cluster is the C-only extraction of the drawn
+layout in every row, and the bias block, ramp DAC, request pull-ups and the
+comparators that stand for the rest of the array are schematics with estimated
+wire loads. A miss stands in `signoff/pending` with its reason.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
 |---|---|---|---|---|
 | frame codes, 100 pA / 10 nA / 1 uA / 10 uA | strictly ordered, each read once | 39 / 67 / 94 / 108 | 57 / 83 / 108 / 121 | 11 / 41 / 73 / 89 |
 | frame, smallest code step | at least 1 | 14 | 13 | 16 |
 | log slope | at least 9 LSB/decade | 13.8 | 12.8 | 15.6 |
-| second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 46 / 53 / 74 / 101, 0.44 LSB | | |
-| pixel power, averaged over a frame | at most 250 nW | 135.1 nW | | |
-| comparator offset sigma, 40 samples | at most 5 mV | | 2.58 mV (40 of 40 ran) | |
-| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 3 LSB (72 of 80 ran, 8 stopped) | |
-| real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | 0 | 0 | 0 |
-| decision delay, 4 mV overdrive | at most 500 ns | 272 | 274 | 288 |
-| locked pixel current (stretch) | at most 200 pA | | | 8413 pA |
+| second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 0.44 LSB | | |
+| pixel power, averaged over a frame | at most 250 nW | 136.1 nW | | |
+| comparator offset sigma, 40 samples | at most 5 mV | | 2.18 mV (40 of 40 ran) | |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | TESTMODE_CI | |
+| near threshold, output inverter's longest time in mid-supply | at most 50 ns | 21.3 | 16.8 | 46.8 |
+| near threshold, second stage's resting margin | at least 100 mV | 200.5 | 118.0 | 315.5 |
+| real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | MODEL_TT | 0 | MODEL_FAST |
+| decision delay, 4 mV overdrive | at most 500 ns | 267 | 287 | 258 |
+| locked pixel current (stretch) | at most 200 pA | | | 8752 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
 | CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 1 | 0 |
-| ramp settling | at most 0.5 LSB | 0.040 | 0.030 | 0.220 |
+| ramp settling | at most 0.5 LSB | 0.039 | 0.029 | 0.220 |
 | ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.0 |
-| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0502 | 0.5991 / 0.0505 |
+| ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0503 | 0.5991 / 0.0505 |
 | ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.81 | 0.029 / 9.95 | 0.219 / 4.82 |
-| bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
-| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
-| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.114 / 0 | | |
+| bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | BIAS_TT | BIAS_SLOW | BIAS_FAST |
+| request fall / rise on a 128-pixel line | at most 100 / 300 ns | AER_TT | AER_SLOW | AER_FAST |
+| controller bench failures / unknown outputs after reset | 0 / 0 | LOGIC | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | FLOW | | |
+
+The near-threshold rows come from `nearthreshold` (`taplog/nearthreshold.py`),
+which steps the ramp over the forced node in repeated short test frames and
+bisects the comparator's threshold (`doc/notes/near-threshold-bench.rst`). The
+comparator's boost is now opened by a trigger stage of its own below the
+output inverter's threshold, so the second stage rests low or snaps through
+(`doc/notes/comparator-near-threshold.rst`).
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
-own: zero errors in the kit's KLayout DRC deck, an LVS match of 301 devices
-and 21 ports, 6944 um2, and a decision delay of 274 ns at slow on the
-extraction. Its planted fault (a missing via on each diode node) fails LVS.
-That configuration ended with SIGNOFF PASS.
+own: in the clean-clone CI run of commit 8e58ba2 it ended with SIGNOFF PASS,
+with zero errors in the kit's KLayout DRC deck, an LVS match, 6944 um2, the
+extracted decision delay at slow and its planted fault (a missing via on each
+diode node) failing LVS.
 
-`signoff/taplog.toml` ended with SIGNOFF OPEN: eight test-mode samples stop in
-ngspice (`doc/notes/testmode-stops.rst`), which stands on the pending list.
-Every other row, and each of its three planted faults, passed.
-
-`signoff run --release` was tried after that run. On `signoff/cluster.toml` it
-ended with SIGNOFF PASS (5 passed; not applicable: lock, lef, rebuilt, goals).
-On `signoff/taplog.toml` it starts the whole run again, which takes over an
-hour, and cannot pass while the test-mode row is open, so it was stopped
-after 90 s, before any check ended.
+TAPLOG_VERDICT
 
 ## Planted faults
 
@@ -101,7 +99,7 @@ below.
 |---|---|---|
 | `code_at_latch` | the controller stores the ramp code at the latch instead of the crossing code | the logic bench |
 | `bias_kick_unwired` | the start-up kick drains its own gate net instead of the core gate | bias start-up |
-| `second_stage_starved` | the comparator's second-stage source XM6 is 20 um long instead of 2 um, in the schematic and the layout alike | decision delay at slow (1333 ns on the extracted cluster, against 274 ns) |
+| `second_stage_starved` | the comparator's second-stage source XM6 is 20 um long instead of 2 um, in the schematic and the layout alike | decision delay at slow (1384 ns on the extracted cluster, against 287 ns) |
 | `layout_missing_via` | no via from each PD track to its PD area | the cluster's LVS |
 
 `second_stage_starved` moves the decision delay, one of the figures that the
