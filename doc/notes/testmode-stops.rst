@@ -346,3 +346,50 @@ at once at fast and a locked pixel leaked through it. A hold that acts only
 while the comparator is off (a minimum PMOS from ``bst`` to VDDPIX with its
 gate on ``en``, for example) keeps attempt 7's behaviour while it is on. It
 has not been drawn or run, so ``test_mode`` stays on the pending list.
+
+In the clean-clone CI run of commit 8e58ba2 (20 ns cap, trigger comparator),
+76 of the 80 samples ran and lie within 2 LSB of their own mismatch-free code
+(10 at 0 LSB, 47 at 1 LSB, 19 at 2 LSB). Three 0 C samples (15, 17 and 18)
+lost their operating point as above, and 70 C sample 9 stopped with "timestep
+too small" at 12.34 us in its measured frame, a transient stop that was not
+traced in this run.
+
+The samples that stopped in the earlier CI runs were run again by hand on the
+trigger comparator with a 10 ns cap (``TAPLOG_TEST_MAX_STEP_NS=10``, the
+recipe of ``doc/tester.rst``). Each read exactly the codes that the same seed
+read in that CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Codes (0,0), (1,0), (0,1), (1,1), CI and 10 ns alike
+     - Mismatch-free
+   * - 0 C, seed 5
+     - 82, 82, 82, 83
+     - 82
+   * - 0 C, seed 12
+     - 83, 82, 83, 82
+     - 82
+   * - 0 C, seed 14
+     - 83, 81, 82, 82
+     - 82
+   * - 0 C, seed 21
+     - 82, 81, 82, 82
+     - 82
+   * - 0 C, seed 27
+     - 81, 81, 82, 81
+     - 82
+   * - 0 C, seed 39
+     - 82, 82, 82, 82
+     - 82
+   * - 70 C, seed 28
+     - 80, 80, 79, 80
+     - 79
+   * - 70 C, seed 40
+     - 80, 80, 80, 79
+     - 79
+
+At the forced 0.40 V the crossing code's ramp level lies only about 0.2 mV
+above the forced node at slow, 0 C, so every pixel of every test frame at
+that level decides within a fraction of a millivolt of its threshold.

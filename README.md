@@ -40,14 +40,12 @@ The user guide is `doc/datasheet.rst`. The real-number model is described in
 
 ## Results
 
-The figures below come from `signoff sim` runs of one bench at a time on
-commit a18a4d7 and b00c384 (the same circuits and layout as the released
-commit; the later commits change comments, documents, the pending list and the
-test frames' step cap), and from the clean-clone `.ci/run` of commit 8e58ba2
-where the table says so. The cluster is the C-only extraction of the drawn
-layout in every row, and the bias block, ramp DAC, request pull-ups and the
-comparators that stand for the rest of the array are schematics with estimated
-wire loads. A miss stands in `signoff/pending` with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit 8e58ba2,
+which took 104 minutes on this 8-core machine. The commits after it change
+documents and the pending list only. The cluster is the C-only extraction of
+the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
+and the comparators that stand for the rest of the array are schematics with
+estimated wire loads. A miss stands in `signoff/pending` with its reason.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
 |---|---|---|---|---|
@@ -57,10 +55,10 @@ wire loads. A miss stands in `signoff/pending` with its reason.
 | second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 0.44 LSB | | |
 | pixel power, averaged over a frame | at most 250 nW | 136.1 nW | | |
 | comparator offset sigma, 40 samples | at most 5 mV | | 2.18 mV (40 of 40 ran) | |
-| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | TESTMODE_CI | |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 LSB (76 of 80 ran, 4 stopped) | |
 | near threshold, output inverter's longest time in mid-supply | at most 50 ns | 21.3 | 16.8 | 46.8 |
 | near threshold, second stage's resting margin | at least 100 mV | 200.5 | 118.0 | 315.5 |
-| real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | MODEL_TT | 0 | MODEL_FAST |
+| real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | 0 | 0 | 0 |
 | decision delay, 4 mV overdrive | at most 500 ns | 267 | 287 | 258 |
 | locked pixel current (stretch) | at most 200 pA | | | 8752 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
@@ -69,10 +67,10 @@ wire loads. A miss stands in `signoff/pending` with its reason.
 | ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.0 |
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0503 | 0.5991 / 0.0505 |
 | ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.81 | 0.029 / 9.95 | 0.219 / 4.82 |
-| bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | BIAS_TT | BIAS_SLOW | BIAS_FAST |
-| request fall / rise on a 128-pixel line | at most 100 / 300 ns | AER_TT | AER_SLOW | AER_FAST |
-| controller bench failures / unknown outputs after reset | 0 / 0 | LOGIC | | |
-| controller flow, worst slack / route violations | at least 0 ns / 0 | FLOW | | |
+| bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
+| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| controller flow, worst slack / route violations | at least 0 ns / 0 | 0.114 / 0 | | |
 
 The near-threshold rows come from `nearthreshold` (`taplog/nearthreshold.py`),
 which steps the ramp over the forced node in repeated short test frames and
@@ -87,7 +85,11 @@ with zero errors in the kit's KLayout DRC deck, an LVS match, 6944 um2, the
 extracted decision delay at slow and its planted fault (a missing via on each
 diode node) failing LVS.
 
-TAPLOG_VERDICT
+`signoff/taplog.toml` ended that run with 32 of its 33 rows met and its three
+planted faults caught. The test-mode row was the one miss: 76 of 80 samples
+ran, within 2 LSB, and 4 stopped in ngspice (`doc/notes/testmode-stops.rst`).
+That run had the row off the pending list, so it ended with SIGNOFF FAIL; the
+row now stands on the list, which makes the same run end with SIGNOFF OPEN.
 
 ## Planted faults
 
@@ -111,7 +113,7 @@ real-number model takes. Its XM6 carries about 5 nA at slow, 0 C, instead of
 The project needs the tools installed on this machine: ngspice 45 with the IHP
 SG13G2 kit's OSDI models under `$PDK_ROOT`, Icarus Verilog 13 (the one built
 with libvvp, for ngspice's `d_cosim`), Yosys and the OpenROAD flow scripts under
-`$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
+`$0.114 / 0_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
 layout script), KLayout for the layout picture, and the sign-off command
 `signoff`. `make deps` installs the Python packages with pip, and `make frame`,
 `make logic`, `make test` and CI run it first. Only a last line of `SIGNOFF PASS` from
@@ -208,33 +210,35 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of commit 5ae4355 on this 8-core
-machine, which took 70 minutes in all (4222 s, with 482 CPU-minutes of ngspice
-analysis). The dac, bias and aer decks print no analysis time (the periphery's
-own runs measured about 300 s, 17 s and 3 s a corner), and the logic bench and
-the flow are not ngspice.
+figures below are from the clean-clone run of commit 8e58ba2, which took 104
+minutes in all, with 701 CPU-minutes of user time and 799 minutes of ngspice
+analysis. Other runs (crossing frames and test-mode reference samples) shared
+the machine for its first 35 minutes, so the frame, offset and first test-mode
+figures are inflated. The dac, bias and aer decks print no analysis time, and
+the logic bench and the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
-| testmode | 82 (80 samples and 2 mismatch-free frames) | 291 | 6.2 |
-| frame | 4 (one frame at each corner, the second frame at typical) | 84 | 22.8 |
-| model | 30 (ten a corner: its block runs and two short frames) | 69 | 13.3 |
-| offset | 40 | 30 | 1.0 |
-| delay | 3 | 2.3 | 0.9 |
-| kick | 3 | 2.3 | 1.0 |
-| leak | 3 | 2.2 | 0.9 |
-| locked | 1 | 0.7 | 0.7 |
-| cluster's delay (`signoff/cluster.toml`) | 1 | 0.7 | 0.7 |
+| testmode | 160 (80 samples, each its own mismatch-free frame and its measured frame) | 506 | 6.3 |
+| frame | 4 (one frame at each corner, the second frame at typical) | 146 | 39.7 |
+| model | 30 (ten a corner: its block runs and two short frames) | 66 | 11.5 |
+| offset | 40 | 53 | 2.2 |
+| nearthreshold | 21 (seven a corner) | 19 | 4.4 |
+| kick | 3 | 3.2 | 1.3 |
+| leak | 3 | 2.4 | 0.9 |
+| delay | 3 | 2.2 | 1.0 |
+| locked | 1 | 0.6 | 0.6 |
+| cluster's delay (`signoff/cluster.toml`) | 1 | 1.3 | 1.3 |
 
 The test-mode bench dominates: each of its 80 samples simulates two test
 frames of the whole circuit at reltol 1e-4 and a 20 ns maximum step, its own
 mismatch-free frame and then its measured frame, and each code step costs
 about a hundred time points while four comparators sit near balance. No
-sample reads another run's results. The two frames of the frame
-bench run side by side, and so do the model bench's two short frames.
+sample reads another run's results. The two frames of the frame bench run side
+by side, and so do the model bench's two short frames.
 `doc/notes/frame-cpu.rst` gives what was measured and tried on the way. The 30
-minutes planned for CI are not met, and a 2-core machine would not finish
-within CI's time. This stands in the pending list.
+minutes and 200 CPU-minutes planned for CI are not met, and a 2-core machine
+would not finish within CI's time. This stands in the pending list.
 
 ## Limits of the readout
 
