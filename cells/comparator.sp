@@ -62,6 +62,8 @@ XMDP det VBP VDDPIX VDDPIX sg13_lv_pmos w=0.6u l=0.13u m={mult}
 * is off. With the switch on the supply side, bst floated down to 0.25 V and XMB pulled it back up
 * at the trigger's snap, and 2 of 40 slow offset samples stopped there in ngspice. Its gate stays on
 * vbl, so a locked pixel has no path from VDDPIX through the boost into o2.
+* While the comparator is off, bst is held by nothing but the leakage of XMBC and XMB, and some
+* mismatch samples lose their operating point there (doc/notes/testmode-stops.rst).
 * twice XM6's current at half its length, because o2's rise kicks n1 up through XM5 and a copy of
 * XM6 alone then left o2 parked at the output inverter's threshold at fast
 XMBC bst vbl VDDPIX VDDPIX sg13_lv_pmos w=0.8u l=1u m={mult}

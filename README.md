@@ -63,10 +63,10 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | locked pixel current (stretch) | at most 200 pA | | | 8752 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
 | CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 1 | 0 |
-| ramp settling | at most 0.5 LSB | 0.039 | 0.029 | 0.220 |
+| ramp settling | at most 0.5 LSB | 0.039 | 0.032 | 0.258 |
 | ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.0 |
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0503 | 0.5991 / 0.0505 |
-| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.81 | 0.029 / 9.95 | 0.219 / 4.82 |
+| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.83 | 0.029 / 9.91 | 0.219 / 4.76 |
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
 | request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
