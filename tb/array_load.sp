@@ -9,16 +9,19 @@ XDL vbl vbl VDDLOAD VDDLOAD sg13_lv_pmos w=2u l=2u
 IBL vbl VSS 100n
 VPDL pdl VSS 0.65
 
-* 2.6 mm of ramp wire, estimated
-CRW RAMP VSS 0.4p
+* wire of 124 more drawn pixels on the ramp
+* The C-only extraction of the cluster puts 47.2 fF on RAMP over its four pixels, 11.8 fF a pixel.
+CRW RAMP VSS 1.46p
 
-* 126 more pull-down drains and 2.6 mm of wire on each request line
+* 126 more pull-down drains and the wire of 126 more drawn pixels on each request line
+* The extraction gives 12.0 fF a pixel on a row line and 17.6 to 20.0 fF on a column line
+* (REQ_COL_N1, REQ_COL_N0); both columns take the larger.
 XMR0 REQ_ROW_N0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=126
 XMR1 REQ_ROW_N1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=126
 XMC0 REQ_COL_N0 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=126
 XMC1 REQ_COL_N1 VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=126
-CR0 REQ_ROW_N0 VSS 0.4p
-CR1 REQ_ROW_N1 VSS 0.4p
-CC0 REQ_COL_N0 VSS 0.4p
-CC1 REQ_COL_N1 VSS 0.4p
+CR0 REQ_ROW_N0 VSS 1.52p
+CR1 REQ_ROW_N1 VSS 1.52p
+CC0 REQ_COL_N0 VSS 2.53p
+CC1 REQ_COL_N1 VSS 2.53p
 .ends array_load
