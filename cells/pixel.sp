@@ -79,7 +79,7 @@ XMTB tm ts TBUS VSS sg13_lv_nmos w=1.5u l=0.13u
 XMTL tm tsb VLIFT VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * AER pull-downs
-* 0.3u/0.13u sinks about 70 uA at slow against the 2 uA pull-up and 0.8 pF of line
+* 0.3u/0.13u sinks about 70 uA at slow against the 8 uA pull-up and 2.7 pF of line
 XMRR REQ_ROW_N req VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRC1 REQ_COL_N ACK_ROW rc1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRC2 rc1 req VSS VSS sg13_lv_nmos w=0.3u l=0.13u
