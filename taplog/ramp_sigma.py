@@ -52,11 +52,11 @@ viref iref_dac iref_bias 0
 xdac iref_dac c0 c1 c2 c3 c4 c5 c6 ramp vlift vdd 0 ramp_dac
 xpix ibpix ibpix vdd vdd sg13_lv_pmos w=2u l=4u
 
-* ramp net, 2.6 mm of wire in two sections
-rwire1 ramp rmid 260
-cwire1 rmid 0 0.2p
-rwire2 rmid rfar 260
-cwire2 rfar 0 0.2p
+* ramp net, the wire of 128 drawn pixels in two sections, as in the dac bench
+rwire1 ramp rmid 1.25k
+cwire1 rmid 0 0.755p
+rwire2 rmid rfar 1.25k
+cwire2 rfar 0 0.755p
 
 .control
 set num_threads=1

@@ -43,11 +43,13 @@ rc6 c6s c6 {rdrive}
 * device under test
 xdut iref c0 c1 c2 c3 c4 c5 c6 ramp vlift vdd 0 ramp_dac
 
-* ramp net: 2.6 mm of wire in two sections
-rwire1 ramp rmid 260
-cwire1 rmid 0 0.2p
-rwire2 rmid rfar 260
-cwire2 rfar 0 0.2p
+* ramp net: the wire of 128 drawn pixels in two sections
+* The cluster's C-only extraction gives 11.8 fF a pixel on RAMP. Its track is first metal,
+* 0.26 um wide across the 46.3 um pixel, 19.6 ohm a pixel at the kit's 0.11 ohm a square.
+rwire1 ramp rmid 1.25k
+cwire1 rmid 0 0.755p
+rwire2 rmid rfar 1.25k
+cwire2 rfar 0 0.755p
 
 * comparator bias diodes, as in the cluster
 xbias vbp vbp vddpix vddpix sg13_lv_pmos w=2u l=2u
@@ -74,10 +76,10 @@ cbreak fb test 1
 vtest test 0 dc 0 ac 1
 
 * its ramp net, with 128 comparators switched between disabled, enabled and fired
-rloop1 lout lmid 260
-cloop1 lmid 0 0.2p
-rloop2 lmid lfar 260
-cloop2 lfar 0 0.2p
+rloop1 lout lmid 1.25k
+cloop1 lmid 0 0.755p
+rloop2 lmid lfar 1.25k
+cloop2 lfar 0 0.755p
 vloopstate loopstate 0 0
 bloopen loopens 0 v = v(vddpix)*v(loopstate)
 rloopen loopens loopen 1k
