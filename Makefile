@@ -72,9 +72,14 @@ crossings: all
 ramp-sigma:
 	$(PYTHON) -m taplog.ramp_sigma --corner slow --samples 40 --jobs 2 --out build/ramp_sigma
 
+PERIPHERY_CROSSINGS := ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
+PERIPHERY_CROSSINGS := $(PERIPHERY_CROSSINGS),ss_low_supply_hot,ss_high_supply_hot,ff_low_supply_cold
+PERIPHERY_CROSSINGS := $(PERIPHERY_CROSSINGS),ff_high_supply_cold,tt_low_supply_cold,tt_low_supply_hot
+PERIPHERY_CROSSINGS := $(PERIPHERY_CROSSINGS),tt_high_supply_cold,tt_high_supply_hot
+
 crossings-periphery:
 	signoff sim tests/cases/periphery-crossings.toml bias dac aer -j 2 --out build/crossings_periphery \
-	  --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives
+	  --corner $(PERIPHERY_CROSSINGS)
 
 # Sweep the model at each corner with the parameters of the last sign-off run's model bench.
 MODEL_PARAMS ?= build/signoff/taplog/spec/model
