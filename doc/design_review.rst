@@ -562,3 +562,22 @@ chosen overdrive over the forced node and runs for 10 us.
        CI. The tester windows and plots are not yet remade.
      - The README's commands; ``tester_procedure`` and ``datasheet`` stay in
        the pending list.
+
+Request lines at the drawn pitch
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - ss, 1.08 V, 70 C, request lines with the wire of 128 drawn pixels:
+       lines read high 671 ns after ACK_COL, so every pixel is read twice.
+     - blocks frame reads
+     - Pull-ups 1.6u/4u, array load from the extraction.
+     - ``request_release``, ``request_release_hot``, ``frame_slow_hot_reads``.

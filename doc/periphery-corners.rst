@@ -7,7 +7,8 @@ supply ramps, the reference amplifier's loop gain, IREF times R over
 temperature and supply), ``dac`` (the buffer's loop gain on the 128-pixel load
 in three comparator states, a full staircase with CMPEN at code 0, a supply
 step) and ``aer`` (one pixel's request through a 128-pixel line to the
-receiver). You can run them at one corner while you work:
+receiver, and a burst on the extracted cluster released by ACK_COL). You can
+run them at one corner while you work:
 
 .. code-block:: sh
 
@@ -16,9 +17,12 @@ receiver). You can run them at one corner while you work:
 Results
 -------
 
-Every figure below is from the schematic, in one run of
-``signoff sim signoff/taplog.toml bias aer dac --corner tt,slow,fast -j 2``
-with the cells as committed.
+Every figure below comes from one run of
+``signoff sim signoff/taplog.toml bias aer dac --corner tt,slow,fast -j 2`` on
+commit 9127abc. The bias block, ramp DAC and request pull-ups are schematics,
+and the burst's cluster is the C-only extraction of the layout. The request
+lines and the ramp net carry the wire of 128 drawn pixels
+(``doc/notes/request-line-load.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +49,7 @@ with the cells as committed.
      - 73.9
      - 68.4
    * - bias amplifier loop gain (dB)
-     -
+     - 
      - 50.8
      - 50.2
      - 49.9
@@ -60,35 +64,40 @@ with the cells as committed.
      - 0.044
      - 0.033
    * - IREF (uA)
-     -
+     - 
      - 1.993
      - 1.815
      - 2.194
    * - IBPIX (nA)
-     -
+     - 
      - 99.7
      - 101.2
      - 93.3
+   * - VLIFT (V)
+     - 
+     - 0.1020
+     - 0.1018
+     - 0.1031
    * - ramp settling (LSB)
      - 0.5
-     - 0.055
-     - 0.042
-     - 0.214
+     - 0.277
+     - 0.291
+     - 0.346
    * - ramp buffer phase margin (deg)
      - 60
+     - 70.2
+     - 73.9
      - 66.7
-     - 71.2
-     - 63.4
    * - ramp top (V)
      - 0.594 to 0.600
-     - 0.59837
-     - 0.59799
-     - 0.59910
+     - 0.598362
+     - 0.597977
+     - 0.599100
    * - ramp bottom (V)
      - 0.040 to 0.060
-     - 0.04988
-     - 0.05002
-     - 0.05036
+     - 0.05008
+     - 0.05026
+     - 0.05051
    * - ramp top, 10% supply step (LSB)
      - 0.5
      - 0.068
@@ -96,24 +105,38 @@ with the cells as committed.
      - 0.219
    * - ramp excursion at CMPEN (mV)
      - 40
-     - 1.35
-     - 1.45
-     - 0.74
-   * - VLIFT (V)
-     -
-     - 0.1020
-     - 0.1018
-     - 0.1031
+     - 13.11
+     - 12.69
+     - 7.08
    * - request fall at the receiver (ns)
      - 100
-     - 5.8
-     - 10.4
-     - 4.2
+     - 33.1
+     - 59.2
+     - 24.2
    * - request rise at the receiver (ns)
      - 300
-     - 75.2
-     - 103.9
-     - 63.4
+     - 115.2
+     - 154.1
+     - 97.2
+   * - burst lines high after ACK_COL (ns)
+     - 500
+     - 118.5
+     - 159.5
+     - 99.5
+   * - request line low level under one pixel (V)
+     - 
+     - 0.061
+     - 0.059
+     - 0.070
+   * - request line idle level (V)
+     - 
+     - 1.200
+     - 1.080
+     - 1.319
+
+The same run also holds the request lines at ss, 1.08 V, 70 C, where the
+pull-ups carry the least current: one pixel's request rises in 175.3 ns and
+the burst's lines are high 181.0 ns after ACK_COL.
 
 The start-up on the 1 ms ramp reads 0 because the current has settled before
 the supply reaches 90%.
@@ -121,8 +144,8 @@ the supply reaches 90%.
 CPU time
 --------
 
-CPU seconds of each run, as ngspice reports it at the end of the log, with
-two runs side by side on a shared machine:
+Elapsed seconds of each run, as ngspice prints them at the end of the log,
+with two runs side by side:
 
 .. list-table::
    :header-rows: 1
@@ -132,17 +155,14 @@ two runs side by side on a shared machine:
      - slow
      - fast
    * - bias
-     - 18.1
-     - 16.8
-     - 17.7
+     - 10.5
+     - 9.5
+     - 11.2
    * - dac
-     - 314
-     - 288
-     - 283
+     - 187
+     - 164
+     - 173
    * - aer
-     - 3.0
-     - 3.3
-     - 2.9
-
-The ``dac`` bench takes about five times the minute of the plan, because its
-staircase now runs at reltol 1e-4 (``doc/notes/dac-bench-timestep.rst``).
+     - 60
+     - 60
+     - 53

@@ -21,14 +21,16 @@ The target runs ``python3 -m taplog.ramp_sigma`` at the slow corner (ss,
 bias block feeding the ramp DAC, with the kit's mismatch sections for MOS,
 resistors, capacitors and HBT, seeds 1 to 40. The supply ramps up in 1 us,
 the code is held at 81, and the ramp is averaged over 35 us to 40 us at the
-far end of 2.6 mm of ramp wire. A mismatch-free run gives the level that each
+far end of a ramp net of 128 drawn pixels (two sections of 1.25 kOhm and
+0.755 pF). A mismatch-free run gives the level that each
 sample is compared with. The target is not part of CI. It fails when a sample
 gives no level or when the sigma is over the budget.
 
 Result
 ------
 
-Schematic, 40 of 40 samples ran, slow corner:
+Schematic, 40 of 40 samples ran, slow corner, in a run of ``make ramp-sigma``
+on commit 9127abc:
 
 .. list-table::
    :header-rows: 1

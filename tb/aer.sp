@@ -80,6 +80,7 @@ set num_threads=1
 save v(vdd) v(vddpix) v(req) v(row0) v(col0) v(row1) v(rrow0) v(rcol0)
 + v(ackc0) v(brr0) v(brc0) v(brc1) v(bq0) v(bq2) v(bq3)
 tran 2n 8.5u 0 2n
+rusage time
 
 * idle level of the lines, against the receivers' threshold
 let row_idle = -1

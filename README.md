@@ -113,7 +113,7 @@ real-number model takes. Its XM6 carries about 5 nA at slow, 0 C, instead of
 The project needs the tools installed on this machine: ngspice 45 with the IHP
 SG13G2 kit's OSDI models under `$PDK_ROOT`, Icarus Verilog 13 (the one built
 with libvvp, for ngspice's `d_cosim`), Yosys and the OpenROAD flow scripts under
-`$0.114 / 0_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
+`$FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the
 layout script), KLayout for the layout picture, and the sign-off command
 `signoff`. `make deps` installs the Python packages with pip, and `make frame`,
 `make logic`, `make test` and CI run it first. Only a last line of `SIGNOFF PASS` from
@@ -255,8 +255,8 @@ IP is the 2x2 cluster.
 
 A pixel that fires while another pixel of its row still holds the row line, or
 before the controller has seen that line released at a clock edge, is read with
-the code at which the line fell. In the logic bench that code lies one to three
-codes below its own crossing.
+the code at which the line fell. That code lies below its own crossing by as
+many codes as the row line stayed low before the pixel fired.
 
 ## Logic bench
 
