@@ -163,10 +163,9 @@ ngspice error, failed measure or fit, or missing read.
 Results
 -------
 
-Each corner was run with ``signoff sim signoff/taplog.toml model --corner
-NAME`` on the code of commit cf8e6db, with the cluster extracted (C only) and
-the bias block, ramp DAC and request pull-ups as schematics. The row holds at
-every corner:
+Each corner comes from the model bench of the clean-clone CI run of commit
+17bdae9, with the cluster extracted (C only) and the bias block, ramp DAC and
+request pull-ups as schematics. The row holds at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -238,20 +237,20 @@ The parameters of the same runs:
      - 88.8 fF
      - 90.4 fF
    * - KICK_V
-     - -3.07 mV
+     - -3.08 mV
      - -2.72 mV
-     - -2.75 mV
+     - -2.76 mV
    * - OFFSET_V
-     - 0.84 mV
-     - 0.85 mV
-     - 0.94 mV
+     - 0.87 mV
+     - 0.86 mV
+     - 0.90 mV
    * - DELAY_NS
-     - 271.6
-     - 274.2
-     - 287.8
+     - 274.1
+     - 294.3
+     - 262.6
    * - LOCK_NS
-     - 1.85
-     - 3.19
+     - 1.86
+     - 3.20
      - 1.38
    * - BOTTOM_V
      - 49.65 mV
@@ -262,17 +261,16 @@ The parameters of the same runs:
      - 4.2834 mV
      - 4.2983 mV
    * - FALL_NS
-     - 5.8
-     - 10.4
-     - 4.2
+     - 33.1
+     - 59.2
+     - 24.2
    * - RISE_NS
-     - 75.2
-     - 103.9
-     - 63.4
+     - 115.2
+     - 154.1
+     - 97.2
 
-Each run took 14 to 15 minutes with two ngspice processes, on a machine
-shared with other runs, and 18 to 20 CPU-minutes of ngspice analysis. Frame a
-takes most of it:
+In the CI run each corner took 22 to 23 CPU-minutes of ngspice analysis, with
+eight simulations side by side on the machine. Frame a takes most of it:
 
 .. list-table::
    :header-rows: 1
@@ -281,21 +279,22 @@ takes most of it:
      - tt
      - slow
      - fast
-   * - block runs (``ramp`` and ``aer`` report none, and take seconds)
-     - 317 s
-     - 356 s
-     - 308 s
+   * - block runs
+     - 453 s
+     - 486 s
+     - 470 s
    * - frame a, time points
-     - 641 s, 12849
-     - 691 s, 11801
-     - 625 s, 14000
+     - 715 s, 17618
+     - 634 s, 16282
+     - 712 s, 19201
    * - frame b
-     - 127 s
-     - 123 s
-     - 154 s
+     - 216 s
+     - 200 s
+     - 183 s
 
 The bench compares short frames only. In a normal frame at 100 pA, 10 nA,
-1 uA and 10 uA, the model with these parameters reads 39, 66, 94 and 108 at
+1 uA and 10 uA, the model with these parameters (``make model-curves`` with
+``MODEL_PARAMS`` set to that run's model folder) reads 39, 66, 94 and 108 at
 tt, 57, 82, 108 and 120 at slow, and 10, 41, 73 and 89 at fast. That is
 within one code of the transistor frames in the README's results (39, 67, 94,
 108; 57, 83, 108, 121; 11, 41, 73, 89), and the model reads low where it

@@ -354,6 +354,14 @@ lost their operating point as above, and 70 C sample 9 stopped with "timestep
 too small" at 12.34 us in its measured frame, a transient stop that was not
 traced in this run.
 
+In the clean-clone CI run of commit 17bdae9, whose array load carries the
+wire of 128 drawn pixels on the request lines and the ramp
+(``doc/notes/request-line-load.rst``), 74 of the 80 samples ran and lie within
+2 LSB (10 at 0 LSB, 45 at 1 LSB, 19 at 2 LSB). Five 0 C samples (12, 15, 16,
+17 and 18) stopped at the initial time point, named at ``xd00`` as above, and
+70 C sample 19 stopped with "timestep too small" at 12.77 us in its measured
+frame, not traced. Sample 9 at 70 C ran.
+
 The samples that stopped in the earlier CI runs were run again by hand on the
 trigger comparator with a 10 ns cap (``TAPLOG_TEST_MAX_STEP_NS=10``, the
 recipe of ``doc/tester.rst``). Each read exactly the codes that the same seed

@@ -40,12 +40,15 @@ The user guide is `doc/datasheet.rst`. The real-number model is described in
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 8e58ba2,
-which took 104 minutes on this 8-core machine. The commits after it change
+Every figure below comes from the clean-clone `.ci/run` of commit 17bdae9,
+which took 90 minutes on this 8-core machine. The commits after it change
 documents and the pending list only. The cluster is the C-only extraction of
 the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
-and the comparators that stand for the rest of the array are schematics with
-estimated wire loads. A miss stands in `signoff/pending` with its reason.
+and the comparators that stand for the rest of the array are schematics. The
+rest of the array's request lines and ramp net carry the wire of drawn pixels,
+taken from the cluster's extraction (`tb/array_load.sp`), and the periphery's
+own nets carry estimated wire loads. A miss stands in `signoff/pending` with
+its reason.
 
 | row | limit | tt (1.2 V, 27 C) | slow (ss, 1.08 V, 0 C) | fast (ff, 1.32 V, 70 C) |
 |---|---|---|---|---|
@@ -55,22 +58,30 @@ estimated wire loads. A miss stands in `signoff/pending` with its reason.
 | second frame at 316 pA / 1 nA / 31.6 nA / 3.16 uA, distance from the first frame's line | each read once, at most 2 LSB | 0.44 LSB | | |
 | pixel power, averaged over a frame | at most 250 nW | 136.1 nW | | |
 | comparator offset sigma, 40 samples | at most 5 mV | | 2.18 mV (40 of 40 ran) | |
-| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 LSB (76 of 80 ran, 4 stopped) | |
-| near threshold, output inverter's longest time in mid-supply | at most 50 ns | 21.3 | 16.8 | 46.8 |
-| near threshold, second stage's resting margin | at least 100 mV | 200.5 | 118.0 | 315.5 |
+| test mode at 0.40 V, worst code error, 40 samples at 0 C and 70 C | at most 5 LSB | | 2 LSB (74 of 80 ran, 6 stopped) | |
+| near threshold, output inverter's longest time in mid-supply | at most 50 ns | 21.1 | 16.7 | 46.4 |
+| near threshold, second stage's resting margin | at least 100 mV | 201.2 | 118.6 | 317.8 |
 | real-number model against transistors, 100 pA to 10 uA | at most 2 LSB | 0 | 0 | 0 |
-| decision delay, 4 mV overdrive | at most 500 ns | 267 | 287 | 258 |
+| decision delay, 4 mV overdrive | at most 500 ns | 274 | 294 | 263 |
 | locked pixel current (stretch) | at most 200 pA | | | 8752 pA |
 | diode-node leakage shift | at most 0.72 LSB | 0.01 | 0.01 | 0.65 |
 | CMPEN kick and ramp drag, 100 pA code shift | at most 1 LSB | 0 | 1 | 0 |
-| ramp settling | at most 0.5 LSB | 0.039 | 0.032 | 0.258 |
-| ramp buffer phase margin | at least 60 deg | 66.0 | 70.7 | 62.0 |
+| ramp settling | at most 0.5 LSB | 0.277 | 0.291 | 0.346 |
+| ramp buffer phase margin | at least 60 deg | 70.2 | 73.9 | 66.7 |
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0503 | 0.5991 / 0.0505 |
-| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 9.83 | 0.029 / 9.91 | 0.219 / 4.76 |
+| ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 13.11 | 0.029 / 12.69 | 0.219 / 7.08 |
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
-| request fall / rise on a 128-pixel line | at most 100 / 300 ns | 5.8 / 75.2 | 10.4 / 103.9 | 4.2 / 63.4 |
+| request fall / rise through the receiver, one pixel on a 128-pixel line (wire of 12.0 fF a pixel, 1.54 pF, on a row line and 20.0 fF a pixel, 2.57 pF, on a column line, and 126 more off pull-down drains) | at most 100 / 300 ns | 33.1 / 115.2 | 59.2 / 154.1 | 24.2 / 97.2 |
+| lines of a burst on the extracted cluster back high through the receivers after ACK_COL, same lines | at most 500 ns | 118.5 | 159.5 | 99.5 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | controller flow, worst slack / route violations | at least 0 ns / 0 | 0.114 / 0 | | |
+
+At ss, 1.08 V, 70 C, where the pull-ups carry the least current, the same run
+gives a rise of 175.3 ns and a burst released 181.0 ns after ACK_COL. The ramp
+net is loaded as 128 pixels, with 128 comparator inputs and the wire of 128
+drawn pixels, 11.8 fF and 19.6 ohm a pixel (1.51 pF and 2.5 kOhm in all, in the
+dac bench). The request-line and ramp loads, and the pull-ups sized for them,
+are described in `doc/notes/request-line-load.rst`.
 
 The near-threshold rows come from `nearthreshold` (`taplog/nearthreshold.py`),
 which steps the ramp over the forced node in repeated short test frames and
@@ -80,16 +91,15 @@ output inverter's threshold, so the second stage rests low or snaps through
 (`doc/notes/comparator-near-threshold.rst`).
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
-own: in the clean-clone CI run of commit 8e58ba2 it ended with SIGNOFF PASS,
+own: in the clean-clone CI run of commit 17bdae9 it ended with SIGNOFF PASS,
 with zero errors in the kit's KLayout DRC deck, an LVS match, 6944 um2, the
 extracted decision delay at slow and its planted fault (a missing via on each
 diode node) failing LVS.
 
-`signoff/taplog.toml` ended that run with 32 of its 33 rows met and its three
-planted faults caught. The test-mode row was the one miss: 76 of 80 samples
-ran, within 2 LSB, and 4 stopped in ngspice (`doc/notes/testmode-stops.rst`).
-That run had the row off the pending list, so it ended with SIGNOFF FAIL; the
-row now stands on the list, which makes the same run end with SIGNOFF OPEN.
+`signoff/taplog.toml` ended that run with SIGNOFF OPEN, 35 of its 36 rows met
+and its three planted faults caught. The test-mode row is the one miss, and it
+stands in the pending list: 74 of 80 samples ran, within 2 LSB, and 6 stopped
+in ngspice (`doc/notes/testmode-stops.rst`).
 
 ## Planted faults
 
@@ -101,7 +111,7 @@ below.
 |---|---|---|
 | `code_at_latch` | the controller stores the ramp code at the latch instead of the crossing code | the logic bench |
 | `bias_kick_unwired` | the start-up kick drains its own gate net instead of the core gate | bias start-up |
-| `second_stage_starved` | the comparator's second-stage source XM6 is 20 um long instead of 2 um, in the schematic and the layout alike | decision delay at slow (1384 ns on the extracted cluster, against 287 ns) |
+| `second_stage_starved` | the comparator's second-stage source XM6 is 20 um long instead of 2 um, in the schematic and the layout alike | decision delay at slow (1391 ns on the extracted cluster, against 294 ns) |
 | `layout_missing_via` | no via from each PD track to its PD area | the cluster's LVS |
 
 `second_stage_starved` moves the decision delay, one of the figures that the
@@ -145,8 +155,8 @@ failures included:
 
 | target | what it runs | results |
 |---|---|---|
-| `make crossings` | the delay bench at eight corner crossings, and whole-circuit frames at slow with unequal supplies, with IREF scaled by 0.99 and with four 10 uA pixels (`tb/crossings.toml`) | `doc/crossings.rst` |
-| `make crossings-periphery` | the bias, dac and aer benches at four process, supply and passive crossings | `doc/crossings-periphery.rst` |
+| `make crossings` | the delay bench at eight corner crossings, and whole-circuit frames at slow with unequal supplies, with IREF scaled by 0.99, with four 10 uA pixels, and at ss, 1.08 V, 70 C (`tb/crossings.toml`) | `doc/crossings.rst` |
+| `make crossings-periphery` | the bias, dac and aer benches at twelve crossings: the rest of the tt, ss and ff by 1.08 V and 1.32 V by 0 C and 70 C grid, and the sign-off extremes with their passives swapped | `doc/crossings-periphery.rst` |
 | `make ramp-sigma` | 40 bias and ramp DAC mismatch samples at slow, the ramp's sigma at code 81 | `doc/ramp-sigma.rst` |
 | `make tester` | the test-mode bench with TBUS at 0.20, 0.40 and 0.55 V, 40 samples at slow, 0 C and 70 C (`TESTER_SAMPLES` sets the count) | `doc/tester-table.rst` |
 | `make model-curves` | the model's transfer curve at 100 photocurrents, its normal frame at the frame bench's currents and a uniform scene at each code, at the three corners, with the parameters of the last sign-off run's model bench (`MODEL_PARAMS` sets the folder) | `build/model/`, plotted by `make datasheet` into `doc/plots/` |
@@ -210,25 +220,24 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of commit 8e58ba2, which took 104
-minutes in all, with 701 CPU-minutes of user time and 799 minutes of ngspice
-analysis. Other runs (crossing frames and test-mode reference samples) shared
-the machine for its first 35 minutes, so the frame, offset and first test-mode
-figures are inflated. The dac, bias and aer decks print no analysis time, and
-the logic bench and the flow are not ngspice.
+figures below are from the clean-clone run of commit 17bdae9, which took 90
+minutes in all, with 659 CPU-minutes of user time and 669 minutes of ngspice
+analysis, alone on the machine. The dac and bias decks print no analysis time,
+and the logic bench and the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
-| testmode | 160 (80 samples, each its own mismatch-free frame and its measured frame) | 506 | 6.3 |
-| frame | 4 (one frame at each corner, the second frame at typical) | 146 | 39.7 |
-| model | 30 (ten a corner: its block runs and two short frames) | 66 | 11.5 |
-| offset | 40 | 53 | 2.2 |
-| nearthreshold | 21 (seven a corner) | 19 | 4.4 |
-| kick | 3 | 3.2 | 1.3 |
-| leak | 3 | 2.4 | 0.9 |
-| delay | 3 | 2.2 | 1.0 |
-| locked | 1 | 0.6 | 0.6 |
-| cluster's delay (`signoff/cluster.toml`) | 1 | 1.3 | 1.3 |
+| testmode | 160 (80 samples, each its own mismatch-free frame and its measured frame) | 445 | 6.1 |
+| frame | 4 (one frame at each corner, the second frame at typical) | 94 | 24.0 |
+| model | 33 (eleven a corner: its block runs and two short frames) | 68 | 11.9 |
+| offset | 40 | 30 | 1.1 |
+| nearthreshold | 21 (seven a corner) | 18 | 3.8 |
+| aer | 4 (each corner, and slow at 70 C) | 6.2 | 1.7 |
+| kick | 3 | 2.4 | 1.1 |
+| leak | 3 | 1.9 | 0.8 |
+| delay | 3 | 1.9 | 0.7 |
+| locked | 1 | 0.8 | 0.8 |
+| cluster's delay (`signoff/cluster.toml`) | 1 | 0.9 | 0.9 |
 
 The test-mode bench dominates: each of its 80 samples simulates two test
 frames of the whole circuit at reltol 1e-4 and a 20 ns maximum step, its own
@@ -252,6 +261,11 @@ keeps two to three codes of margin. A row change costs two cycles. The read port
 out one read a cycle from a one-entry queue, which serves the two columns of
 this cluster, so a wider array would need a wider port or a deeper queue. The
 IP is the 2x2 cluster.
+
+Each line of a burst must be back high at its receiver before the falling edge
+half a cycle after ACK_COL, where the controller samples the lines again, or
+its pixel is read a second time. On lines loaded as 128 drawn pixels this
+takes at most 181 ns (ss, 1.08 V, 70 C), against 500 ns.
 
 A pixel that fires while another pixel of its row still holds the row line, or
 before the controller has seen that line released at a clock edge, is read with
