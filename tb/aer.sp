@@ -35,6 +35,11 @@ vramp ramp 0 0.3
 vcmpen cmpen 0 0
 xload ramp cmpen row0 row1 col0 col1 vddpix 0 array_load
 
+* the wire of the cluster's own two pixels on each line, which the array load leaves out,
+* from the extraction (REQ_ROW_N0 24.1 fF, REQ_COL_N0 40.1 fF)
+cown_row0 row0 0 24.1f
+cown_col0 col0 0 40.1f
+
 * a burst on the cluster, on lines of its own
 * pixel bias from the bias block, IREF into the ramp reference diode
 xbias iref ibpix vdd 0 bias
@@ -124,24 +129,28 @@ if t_row_low > t_req_rise
   echo "request_fall_ns = $&fall_ns"
 else
   echo "aer: the row receiver did not see the request"
+  quit 1
 end
 if t_col_low > t_req_rise
   let fall_ns = (t_col_low - t_req_rise)*1e9
   echo "request_fall_ns = $&fall_ns"
 else
   echo "aer: the column receiver did not see the request"
+  quit 1
 end
 if t_row_high > t_req_fall
   let rise_ns = (t_row_high - t_req_fall)*1e9
   echo "request_rise_ns = $&rise_ns"
 else
   echo "aer: the row line did not return high"
+  quit 1
 end
 if t_col_high > t_req_fall
   let rise_ns = (t_col_high - t_req_fall)*1e9
   echo "request_rise_ns = $&rise_ns"
 else
   echo "aer: the column line did not return high"
+  quit 1
 end
 
 * burst: each line of row 0 must be low at ACK_COL and read high through its receiver after it
@@ -166,32 +175,38 @@ meas tran t_burst_col0 when v(bq2)=$&half fall=1 td=$&t_ack
 meas tran t_burst_col1 when v(bq3)=$&half fall=1 td=$&t_ack
 if burst_row_q < half
   echo "aer: row 0 was not requesting at ACK_COL"
+  quit 1
 else
   if t_burst_row > t_ack
     let release_ns = (t_burst_row - t_ack)*1e9
     echo "request_release_ns = $&release_ns"
   else
     echo "aer: row 0 was not released after ACK_COL"
+    quit 1
   end
 end
 if burst_col0_q < half
   echo "aer: column 0 was not requesting at ACK_COL"
+  quit 1
 else
   if t_burst_col0 > t_ack
     let release_ns = (t_burst_col0 - t_ack)*1e9
     echo "request_release_ns = $&release_ns"
   else
     echo "aer: column 0 was not released after ACK_COL"
+    quit 1
   end
 end
 if burst_col1_q < half
   echo "aer: column 1 was not requesting at ACK_COL"
+  quit 1
 else
   if t_burst_col1 > t_ack
     let release_ns = (t_burst_col1 - t_ack)*1e9
     echo "request_release_ns = $&release_ns"
   else
     echo "aer: column 1 was not released after ACK_COL"
+    quit 1
   end
 end
 
