@@ -97,11 +97,22 @@ signoff prints each figure and judges it against the rows of
 Results
 -------
 
-Every figure below comes from one run of ``make crossings-periphery`` on
-commit 9127abc. The cluster in the aer bench's burst is the C-only extraction
-of the layout, and the bias block, ramp DAC and request pull-ups are
-schematics. The request lines and the ramp net are loaded with the wire of
-128 drawn pixels (``doc/notes/request-line-load.rst``).
+The bias and ramp figures below come from one run of ``make
+crossings-periphery`` on commit 9127abc. The request-line figures come from a
+run of the aer bench alone at the same crossings on commit 1b71bd0, whose
+one-pixel lines also carry the cluster's own wire:
+
+.. code-block:: sh
+
+   signoff sim tests/cases/periphery-crossings.toml aer -j 4 --out build/crossings_periphery_aer \
+     --corner ss_high_supply,ff_low_supply,ss_best_passives,ff_worst_passives,ss_low_supply_hot,\
+   ss_high_supply_hot,ff_low_supply_cold,ff_high_supply_cold,tt_low_supply_cold,tt_low_supply_hot,\
+   tt_high_supply_cold,tt_high_supply_hot
+
+The cluster in the aer bench's burst is the C-only extraction of the layout,
+and the bias block, ramp DAC and request pull-ups are schematics. The request
+lines and the ramp net are loaded with the wire of 128 drawn pixels
+(``doc/notes/request-line-load.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -212,22 +223,22 @@ schematics. The request lines and the ramp net are loaded with the wire of
      - 13.62
    * - request fall at the receiver (ns)
      - 100
-     - 32.7
-     - 34.6
-     - 59.2
-     - 24.2
-     - 56.6
-     - 34.4
+     - 33.2
+     - 35.2
+     - 60.1
+     - 24.6
+     - 57.4
+     - 34.9
    * - request rise at the receiver (ns)
      - 300
-     - 102.7
-     - 127.2
-     - 154.1
-     - 97.1
-     - 175.3
-     - 121.2
+     - 104.3
+     - 129.2
+     - 156.4
+     - 98.6
+     - 177.9
+     - 123.0
    * - burst lines high after ACK_COL (ns)
-     - 500
+     - 490
      - 106.1
      - 130.4
      - 159.5
@@ -361,22 +372,22 @@ schematics. The request lines and the ramp net are loaded with the wire of
      - 13.02
    * - request fall at the receiver (ns)
      - 100
-     - 33.9
-     - 22.6
-     - 43.6
-     - 43.2
-     - 26.7
-     - 28.3
+     - 34.4
+     - 22.9
+     - 44.2
+     - 43.9
+     - 27.1
+     - 28.8
    * - request rise at the receiver (ns)
      - 300
-     - 111.6
-     - 83.8
-     - 130.3
-     - 148.6
-     - 93.0
-     - 108.4
+     - 113.3
+     - 85.1
+     - 132.3
+     - 150.9
+     - 94.4
+     - 110.1
    * - burst lines high after ACK_COL (ns)
-     - 500
+     - 490
      - 114.7
      - 86.0
      - 134.3
@@ -407,8 +418,9 @@ estimate (0.4 pF of wire) the same crossing gave 0.600000 V, so the ramp top
 sits at its upper limit there with either load. It stands in the pending list.
 
 The burst's lines are back high through their receivers at most 181 ns after
-ACK_COL, at ss, 1.08 V, 70 C, against the 500 ns after which the controller
-samples them again.
+ACK_COL, at ss, 1.08 V, 70 C, against the 490 ns of row ``request_release``
+(the controller samples them again 500 ns after the clock edge that raises
+ACK_COL).
 
 Before this run the request pull-ups were widened for the drawn line load
 (``doc/notes/request-line-load.rst``). An earlier run missed the bias supply

@@ -17,12 +17,13 @@ run them at one corner while you work:
 Results
 -------
 
-Every figure below comes from one run of
+The bias and ramp figures below come from one run of
 ``signoff sim signoff/taplog.toml bias aer dac --corner tt,slow,fast -j 2`` on
-commit 9127abc. The bias block, ramp DAC and request pull-ups are schematics,
-and the burst's cluster is the C-only extraction of the layout. The request
-lines and the ramp net carry the wire of 128 drawn pixels
-(``doc/notes/request-line-load.rst``).
+commit 9127abc, and the request-line figures from a run of the aer bench alone
+on commit 1b71bd0, whose one-pixel lines also carry the cluster's own wire.
+The bias block, ramp DAC and request pull-ups are schematics, and the burst's
+cluster is the C-only extraction of the layout. The request lines and the ramp
+net carry the wire of 128 drawn pixels (``doc/notes/request-line-load.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -110,16 +111,16 @@ lines and the ramp net carry the wire of 128 drawn pixels
      - 7.08
    * - request fall at the receiver (ns)
      - 100
-     - 33.1
-     - 59.2
-     - 24.2
+     - 33.6
+     - 60.1
+     - 24.6
    * - request rise at the receiver (ns)
      - 300
-     - 115.2
-     - 154.1
-     - 97.2
+     - 116.9
+     - 156.4
+     - 98.6
    * - burst lines high after ACK_COL (ns)
-     - 500
+     - 490
      - 118.5
      - 159.5
      - 99.5
@@ -135,7 +136,7 @@ lines and the ramp net carry the wire of 128 drawn pixels
      - 1.319
 
 The same run also holds the request lines at ss, 1.08 V, 70 C, where the
-pull-ups carry the least current: one pixel's request rises in 175.3 ns and
+pull-ups carry the least current: one pixel's request rises in 177.9 ns and
 the burst's lines are high 181.0 ns after ACK_COL.
 
 The start-up on the 1 ms ramp reads 0 because the current has settled before

@@ -53,9 +53,14 @@ line (1.52 pF a row line, 2.53 pF a column line, both columns at REQ_COL_N0's
 a burst on the extracted cluster: every node is forced to 0.30 V, the ramp
 steps over it, ACK_ROW0 rises, then ACK_COL0 and ACK_COL1 for half a cycle, and
 the bench times each line of row 0 from ACK_COL at half supply to its receiver
-output at half supply. Row ``request_release`` holds that under 500 ns at every
-corner, and rows ``request_release_hot`` and ``request_rise_hot`` hold the
-release and the rise at ss, 1.08 V, 70 C.
+output at half supply. Row ``request_release`` holds that under 490 ns at every
+corner, which leaves 10 ns of the half cycle for ACK_COL's clock-to-output
+delay and the sampling flip-flop's setup, and rows ``request_release_hot`` and
+``request_rise_hot`` hold the release and the rise at ss, 1.08 V, 70 C. The
+one-pixel lines of the bench's first part carry the cluster's own wire too
+(24.1 fF on the row line, 40.1 fF on the column line), so both parts see the
+wire of 128 pixels. A receiver that misses a request, or a line that does not
+return high, stops the run with an error.
 
 With the 0.4u/4u pull-ups the bench misses (``signoff sim`` of the aer bench
 on commit 53b29fa, schematic pull-ups, extracted cluster):
@@ -77,9 +82,10 @@ Fix
 ---
 
 The pull-ups are now 1.6u/4u, 8.2 uA at slow from the gm/ID tables. Three
-widths were run at tt, slow and fast, each at 0 C and 70 C. The figures
-below are the worst over those six runs, except the release and rise, which
-are the worst at ss, 1.08 V, 70 C:
+widths were run at tt, slow and fast, each at 0 C and 70 C, on copies of
+commit 53b29fa with the width changed, whose one-pixel lines did not yet carry
+the cluster's own wire. The figures below are the worst over those six runs,
+except the release and rise, which are the worst at ss, 1.08 V, 70 C:
 
 .. list-table::
    :header-rows: 1
