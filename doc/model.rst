@@ -164,7 +164,7 @@ Results
 -------
 
 Each corner comes from the model bench of the clean-clone CI run of commit
-17bdae9, with the cluster extracted (C only) and the bias block, ramp DAC and
+12072a6, with the cluster extracted (C only) and the bias block, ramp DAC and
 request pull-ups as schematics. The row holds at every corner:
 
 .. list-table::
@@ -261,15 +261,15 @@ The parameters of the same runs:
      - 4.2834 mV
      - 4.2983 mV
    * - FALL_NS
-     - 33.1
-     - 59.2
-     - 24.2
+     - 33.6
+     - 60.1
+     - 24.6
    * - RISE_NS
-     - 115.2
-     - 154.1
-     - 97.2
+     - 116.9
+     - 156.4
+     - 98.6
 
-In the CI run each corner took 22 to 23 CPU-minutes of ngspice analysis, with
+In the CI run each corner took 20 to 21 CPU-minutes of ngspice analysis, with
 eight simulations side by side on the machine. Frame a takes most of it:
 
 .. list-table::
@@ -280,17 +280,17 @@ eight simulations side by side on the machine. Frame a takes most of it:
      - slow
      - fast
    * - block runs
-     - 453 s
-     - 486 s
-     - 470 s
+     - 496 s
+     - 491 s
+     - 464 s
    * - frame a, time points
-     - 715 s, 17618
-     - 634 s, 16282
-     - 712 s, 19201
+     - 577 s, 17618
+     - 555 s, 16282
+     - 594 s, 19201
    * - frame b
-     - 216 s
-     - 200 s
-     - 183 s
+     - 197 s
+     - 186 s
+     - 171 s
 
 The bench compares short frames only. In a normal frame at 100 pA, 10 nA,
 1 uA and 10 uA, the model with these parameters (``make model-curves`` with

@@ -354,8 +354,8 @@ lost their operating point as above, and 70 C sample 9 stopped with "timestep
 too small" at 12.34 us in its measured frame, a transient stop that was not
 traced in this run.
 
-In the clean-clone CI run of commit 17bdae9, whose array load carries the
-wire of 128 drawn pixels on the request lines and the ramp
+In the clean-clone CI runs of commits 17bdae9 and 12072a6, whose array load
+carries the wire of 128 drawn pixels on the request lines and the ramp
 (``doc/notes/request-line-load.rst``), 74 of the 80 samples ran and lie within
 2 LSB (10 at 0 LSB, 45 at 1 LSB, 19 at 2 LSB). Five 0 C samples (12, 15, 16,
 17 and 18) stopped at the initial time point, named at ``xd00`` as above, and

@@ -40,8 +40,8 @@ The user guide is `doc/datasheet.rst`. The real-number model is described in
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 17bdae9,
-which took 90 minutes on this 8-core machine. The commits after it change
+Every figure below comes from the clean-clone `.ci/run` of commit 12072a6,
+which took 95 minutes on this 8-core machine. The commits after it change
 documents and the pending list only. The cluster is the C-only extraction of
 the drawn layout in every row, and the bias block, ramp DAC, request pull-ups
 and the comparators that stand for the rest of the array are schematics. The
@@ -71,13 +71,13 @@ its reason.
 | ramp top / bottom | 0.594 to 0.600 V / 0.04 to 0.06 V | 0.5984 / 0.0501 | 0.5980 / 0.0503 | 0.5991 / 0.0505 |
 | ramp supply step / excursion at CMPEN | at most 0.5 LSB / 40 mV | 0.068 / 13.11 | 0.029 / 12.69 | 0.219 / 7.08 |
 | bias start-up (worse of the 1 us and 1 ms supply ramps) / amplifier phase margin | at most 20 us / at least 60 deg | 7.58 / 70.5 | 8.36 / 73.9 | 8.35 / 68.4 |
-| request fall / rise through the receiver, one pixel on a 128-pixel line (wire of 12.0 fF a pixel, 1.54 pF, on a row line and 20.0 fF a pixel, 2.57 pF, on a column line, and 126 more off pull-down drains) | at most 100 / 300 ns | 33.1 / 115.2 | 59.2 / 154.1 | 24.2 / 97.2 |
-| lines of a burst on the extracted cluster back high through the receivers after ACK_COL, same lines | at most 500 ns | 118.5 | 159.5 | 99.5 |
+| request fall / rise through the receiver, one pixel on a 128-pixel line (wire of 12.0 fF a pixel, 1.54 pF, on a row line and 20.0 fF a pixel, 2.57 pF, on a column line, and 126 more off pull-down drains) | at most 100 / 300 ns | 33.6 / 116.9 | 60.1 / 156.4 | 24.6 / 98.6 |
+| lines of a burst on the extracted cluster back high through the receivers after ACK_COL, same lines | at most 490 ns | 118.4 | 159.5 | 99.5 |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | controller flow, worst slack / route violations | at least 0 ns / 0 | 0.114 / 0 | | |
 
 At ss, 1.08 V, 70 C, where the pull-ups carry the least current, the same run
-gives a rise of 175.3 ns and a burst released 181.0 ns after ACK_COL. The ramp
+gives a rise of 177.9 ns and a burst released 180.9 ns after ACK_COL. The ramp
 net is loaded as 128 pixels, with 128 comparator inputs and the wire of 128
 drawn pixels, 11.8 fF and 19.6 ohm a pixel (1.51 pF and 2.5 kOhm in all, in the
 dac bench). The request-line and ramp loads, and the pull-ups sized for them,
@@ -91,7 +91,7 @@ output inverter's threshold, so the second stage rests low or snaps through
 (`doc/notes/comparator-near-threshold.rst`).
 
 The cluster's own configuration, `signoff/cluster.toml`, signs it off on its
-own: in the clean-clone CI run of commit 17bdae9 it ended with SIGNOFF PASS,
+own: in the clean-clone CI run of commit 12072a6 it ended with SIGNOFF PASS,
 with zero errors in the kit's KLayout DRC deck, an LVS match, 6944 um2, the
 extracted decision delay at slow and its planted fault (a missing via on each
 diode node) failing LVS.
@@ -220,24 +220,24 @@ silicon's 1.11 eV, whatever the saturation current, which is more than the
 `.ci/run` ends by printing each bench's analysis time from the run's own ngspice
 logs (`python3 -m taplog.cputime`). ngspice reports wall time for its analysis,
 and sign-off runs one simulation a core, so these are close to CPU time. The
-figures below are from the clean-clone run of commit 17bdae9, which took 90
-minutes in all, with 659 CPU-minutes of user time and 669 minutes of ngspice
+figures below are from the clean-clone run of commit 12072a6, which took 95
+minutes in all, with 710 CPU-minutes of user time and 721 minutes of ngspice
 analysis, alone on the machine. The dac and bias decks print no analysis time,
 and the logic bench and the flow are not ngspice.
 
 | bench | simulations | total, CPU-minutes | longest simulation, minutes |
 |---|---|---|---|
-| testmode | 160 (80 samples, each its own mismatch-free frame and its measured frame) | 445 | 6.1 |
-| frame | 4 (one frame at each corner, the second frame at typical) | 94 | 24.0 |
-| model | 33 (eleven a corner: its block runs and two short frames) | 68 | 11.9 |
-| offset | 40 | 30 | 1.1 |
-| nearthreshold | 21 (seven a corner) | 18 | 3.8 |
-| aer | 4 (each corner, and slow at 70 C) | 6.2 | 1.7 |
-| kick | 3 | 2.4 | 1.1 |
+| testmode | 160 (80 samples, each its own mismatch-free frame and its measured frame) | 506 | 6.2 |
+| frame | 4 (one frame at each corner, the second frame at typical) | 94 | 24.4 |
+| model | 33 (eleven a corner: its block runs and two short frames) | 62 | 9.9 |
+| offset | 40 | 29 | 1.0 |
+| nearthreshold | 21 (seven a corner) | 17 | 3.6 |
+| aer | 4 (each corner, and slow at 70 C) | 5.4 | 1.6 |
+| kick | 3 | 2.3 | 1.1 |
+| delay | 3 | 2.0 | 0.9 |
 | leak | 3 | 1.9 | 0.8 |
-| delay | 3 | 1.9 | 0.7 |
-| locked | 1 | 0.8 | 0.8 |
-| cluster's delay (`signoff/cluster.toml`) | 1 | 0.9 | 0.9 |
+| locked | 1 | 0.6 | 0.6 |
+| cluster's delay (`signoff/cluster.toml`) | 1 | 0.6 | 0.6 |
 
 The test-mode bench dominates: each of its 80 samples simulates two test
 frames of the whole circuit at reltol 1e-4 and a 20 ns maximum step, its own
@@ -264,8 +264,10 @@ IP is the 2x2 cluster.
 
 Each line of a burst must be back high at its receiver before the falling edge
 half a cycle after ACK_COL, where the controller samples the lines again, or
-its pixel is read a second time. On lines loaded as 128 drawn pixels this
-takes at most 181 ns (ss, 1.08 V, 70 C), against 500 ns.
+its pixel is read a second time. Row `request_release` holds it under 490 ns,
+which leaves 10 ns for ACK_COL's clock-to-output delay and the sampling
+flip-flop's setup. On lines loaded as 128 drawn pixels it takes at most 181 ns
+(ss, 1.08 V, 70 C).
 
 A pixel that fires while another pixel of its row still holds the row line, or
 before the controller has seen that line released at a clock edge, is read with
